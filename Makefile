@@ -9,7 +9,7 @@ BUILD   := build
 RTL     := rtl/sauts_pkg.sv rtl/sauts_sequencer.sv rtl/sauts_decimator.sv rtl/sauts_logic.sv
 GATES   := $(BUILD)/logic/sauts_logic_gates.sp
 
-BENCHES := system curvature supply offset leakage stability startup startup_macro test_mode level_shift
+BENCHES := system curvature supply offset leakage stability startup startup_macro test_mode level_shift comparator
 
 .PHONY: all setup rtl gates test signoff pending conversion $(BENCHES) alpha-study clean
 

@@ -45,7 +45,7 @@ Vint2_p  p2 vcm dc 0 ac 0
 Vint2_n  n2 s2 dc 0 ac 0 180
 Xota2    vdda vssa ib_ota2 p2 n2 o2 ota
 Xsc      vdda vssa vcm s1 o1 s2 o2 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db hi lo sc_network
-Xcompare vdda vssa ib_cmp vcm o2 lo hi bs bsb comparator
+Xcompare vdda vssa ib_cmp vcm o2 hi bs bsb comparator
 
 * Narrow on-state NMOS across C1 and C3 give each integrator its DC operating
 * point. At about 1 MOhm and a few fF they set corners of 3 to 20 kHz, far

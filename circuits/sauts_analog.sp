@@ -32,7 +32,7 @@ Xsteer     vssa vcm s1 s2 ip ipq in inq stp stpb stn stnb ffp ffpb ffn ffnb curr
 Xota1      vdda vssa ib_ota1 vcm s1 o1 ota
 Xota2      vdda vssa ib_ota2 vcm s2 o2 ota
 Xsc        vdda vssa vcm s1 o1 s2 o2 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db run runb sc_network
-Xcompare   vdda vssa ib_cmp vcm o2 strobe strobeb bs bsb comparator
+Xcompare   vdda vssa ib_cmp vcm o2 strobeb bs bsb comparator
 Xdown      vddd vssd bs bs_logic level_down
 
 * ----------------------------------------------------------------------------

@@ -35,7 +35,10 @@ XC3_3   s2    o2    cap_cmim w=45.6u l=45.6u
 * C2, one unit of C1
 * ----------------------------------------------------------------------------
 * The top plate (c2t) only meets vcm and s2, and its switches open first.
-XC2     c2t   c2b   cap_cmim w=45.6u l=45.6u
+XC2     c2t   c2m   cap_cmim w=45.6u l=45.6u
+* 1 MOhm in series: C2 draws its charge from o1 and vcm over a few us
+XRC2a   c2m   c2r   vssa  rhigh w=0.5u l=170u
+XRC2b   c2r   c2b   vssa  rhigh w=0.5u l=170u
 
 * ----------------------------------------------------------------------------
 * Sampling of o1 in ph1

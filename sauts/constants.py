@@ -34,4 +34,5 @@ def read(path=PACKAGE):
         # Every output of the logic moves on one of these ticks. Tick 0 is the
         # boundary, where the steering, DEM, chopping and reading registers load.
         "edge_ticks": sorted({0} | {found[name] for name in EDGES}),
+        "strobe_tick": found["STROBE_RISE"],
     }

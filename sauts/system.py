@@ -22,6 +22,9 @@ MAX_STEP_S = 2e-6
 # Corners of the breakpoint source, before and after each CLK edge that can
 # move a logic output (None: no corner after)
 BRACKET_S = (1e-9, 3e-9)
+# One more corner after each strobe rise, so the step is still small while the
+# comparator's latch regenerates
+STROBE_CORNER_S = 10e-9
 
 # Solver options of the conversion, chosen on trial runs (design notes). The DC
 # ratio it is compared with is taken with the same options.
@@ -54,14 +57,16 @@ def bracket_times(first, last, ticks, edge_ticks):
     return [clock_edge(index) for index in range(first, last + 1) if (index - first) % ticks in wanted]
 
 
-def bracket_source(times, name="Vbracket", node="bracket"):
+def bracket_source(times, name="Vbracket", node="bracket", strobes=()):
     """PWL on an unloaded node whose corners sit just before and after each edge."""
-    points, level = ["0 0"], 0
+    points, level, strobes = ["0 0"], 0, set(strobes)
     for moment in times:
         points.append(f"{moment - BRACKET_S[0]:.12g} {level}")
         level = 1 - level
         if BRACKET_S[1] is not None:
             points.append(f"{moment + BRACKET_S[1]:.12g} {level}")
+        if moment in strobes:
+            points.append(f"{moment + STROBE_CORNER_S:.12g} {level}")
     lines, line = [], f"{name} {node} 0 pwl("
     for point in points:
         if len(line) + len(point) > 96:
@@ -146,7 +151,8 @@ def deck(header, netlist, logic, scale, logic_supply, trim_code=TRIM_CODE, clock
 
     # A simulation aid, not a circuit: ngspice gives a bridge edge none of the
     # care it gives a source corner, so each logic edge is bracketed by one.
-    lines += bracket_source(bracket_times(first, last, scale["ticks"], scale["edge_ticks"])) + [""]
+    strobes = bracket_times(first, last, scale["ticks"], [scale["strobe_tick"]])
+    lines += bracket_source(bracket_times(first, last, scale["ticks"], scale["edge_ticks"]), strobes=strobes) + [""]
 
     temps = " ".join(f"temp{bit}" for bit in range(15, -1, -1))
     trims = " ".join(f"trim_in{bit}" for bit in range(5, -1, -1))
@@ -235,7 +241,7 @@ def main(argv=None):
 
     if arguments.clocks is not None:
         text = spice.run(deck(header, netlist, logic, scale, logic_supply, clocks=arguments.clocks,
-                              options=arguments.options, max_step=arguments.max_step), folder, "conversion", minutes=60)
+                              options=arguments.options, max_step=arguments.max_step), folder, "conversion", minutes=100)
         found = spice.values(text, ["supply", "o1_min", "o1_max", "o2_min", "o2_max"])
         print(f"supply_current_ua = {-found['supply'] * 1e6:.3f}")
         for name in ("o1_min", "o1_max", "o2_min", "o2_max"):
@@ -243,7 +249,7 @@ def main(argv=None):
     else:
         mu_dc, _ = frontend.ratio(header, netlist, folder, TRIM_CODE, options=arguments.options)
         text = spice.run(deck(header, netlist, logic, scale, logic_supply, options=arguments.options,
-                              max_step=arguments.max_step), folder, "conversion", minutes=60)
+                              max_step=arguments.max_step), folder, "conversion", minutes=100)
         found = spice.values(text, ["done_s", "supply", "o1_min", "o1_max", "o2_min", "o2_max"]
                              + [f"bit{bit}" for bit in range(16)])
         code = sum(1 << bit for bit in range(16) if found[f"bit{bit}"] > 0.5 * logic_supply)

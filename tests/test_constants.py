@@ -70,3 +70,4 @@ def test_edge_ticks_come_from_the_phase_table(tmp_path):
     changed = tmp_path / "sauts_pkg.sv"
     changed.write_text(text)
     assert 61 in constants.read(changed)["edge_ticks"] and 60 not in constants.read(changed)["edge_ticks"]
+    assert values["strobe_tick"] == 60 and constants.read(changed)["strobe_tick"] == 61

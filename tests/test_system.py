@@ -148,6 +148,17 @@ def test_bracket_source_corners_enclose_each_edge():
     assert all(len(line) <= 100 for line in lines)
 
 
+def test_strobe_edges_get_a_later_corner():
+    edges = [1e-6, 3e-6]
+    lines = system.bracket_source(edges, strobes=[3e-6])
+    words = " ".join(line.lstrip("+") for line in lines).split("pwl(")[1].rstrip(") ").split()
+    corners = [float(word) for word in words[0::2]]
+    before, after = system.BRACKET_S
+    assert corners == pytest.approx([0, 1e-6 - before, 1e-6 + after, 3e-6 - before, 3e-6 + after,
+                                     3e-6 + system.STROBE_CORNER_S])
+    assert corners == sorted(corners) and system.STROBE_CORNER_S > after
+
+
 def test_conversion_timing_counts_whole_clocks():
     scale = {"ticks": 64, "reset_clocks": 2, "conversion_clocks": 256}
     first, boundary, last, stop = system.timing(scale)
