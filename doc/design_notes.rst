@@ -178,6 +178,20 @@ commit.
    * - slow_cold
      - reltol 1e-4, trtol 30, 1 µs
      - stopped at 64 µs
+   * - tt, tt at −40 °C, slow_cold and fast_hot (signoff sim, a copy of
+       commit 121460f with the option changed)
+     - abstol 1e-9, 2 µs
+     - stopped at 0.814, 3.752, 5.939 and 2.600 ms; all but fast_hot 18 to
+       25 ns after a strobe rise, fast_hot 332 ns after a ϕ2 rise
+   * - tt at −40 °C, slow_cold (signoff sim, the same copy with abstol
+       1e-10)
+     - abstol 1e-10, 2 µs
+     - stopped at 1.564 and 9.314 ms, both 25 ns after a strobe rise
+
+abstol was tried once more after 1.7, because the convergence test of the
+bipolar card holds the current of its internal base and collector resistors
+to reltol times a few nanoamperes plus abstol, a few nanovolts across those
+resistors at half a microampere. A larger abstol moved every stop earlier.
 
 KLU could not be used: the DC ratio deck stopped on a singular matrix at an
 internal node of a trim-ladder resistor. trap is ruled out by 1.5. cshunt of
@@ -219,6 +233,100 @@ so more care is needed through the regeneration. The bitstream error of
 +0.0013 at tt and +0.0008 at fast_hot (1.7) is the larger finding: the
 modulator itself is off by two to three times the row, so the conversion
 circuit needs work beyond the solver.
+
+1.8 Integrator 1 was kicked by the sampling of C2
+-------------------------------------------------
+
+A ten-clock trial of the conversion at tt (the system deck with the steering
+currents saved, from the standalone netlist of commit 121460f) showed s1
+leaving VCM by up to −0.80 and +0.47 V, each time at tick 1. ϕ1d puts C2's
+bottom plate on o1 at tick 0 while its top plate floats, and ϕ1 then puts the
+top plate on VCM, so C2 takes C2·(o1 − VCM), up to 2.7 pC, from o1 within a
+nanosecond. OTA1 can give about a microampere, so o1 and s1 fell together and
+took about 0.5 µs to come back. I_PTAT leaves through the source of
+chop_amp's output NMOS into s1, so that device's current followed the dip.
+Averaged over eight clocks, I_PTAT was 0.7% above the mean of its static
+states (0.3609643 against 0.3583554 µA) and I_CTAT 0.03% above (0.5244602
+against 0.5243258 µA), which is +1.7e-3 of μ: the size of the bitstream
+errors in 1.7.
+
+C2 now has 1 MΩ of rhigh in series, so it takes its charge from o1 and VCM
+over a time constant of 3.1 µs, and ϕ1 and ϕ2 each last about nine of those.
+In the same trial s1 then stayed within 1.087 to 1.383 V, I_PTAT came to
+0.09% and I_CTAT to 0.03% above their static means (+1.5e-4 of μ), and at
+−40 °C to 0.09% and 0.02%. Twice the OTA current gave 0.07% and was not
+taken. What is left comes from the edges at tick 0, where the steering and
+ϕ1d move together.
+
+1.9 The comparator regenerated for 35 ns
+----------------------------------------
+
+The latch of the first comparator was fed by the preamplifier's mirrored
+half microampere and took 32 to 40 ns from the strobe to a decision (a first
+form of the comparator bench, with an ideal 1 µA bias and inputs of ±0.1 and
+±1 mV, at −40, 25 and 125 °C on the typical models). Almost every solver
+stop of 1.6 and 1.7 fell 18 to 35 ns after a strobe rise, in that
+regeneration, by when the step had grown back to tens of nanoseconds.
+
+The latch is now a PMOS StrongARM on the preamplifier's outputs, with an SR
+latch of NAND gates behind it. The preamplifier's loads are long diodes in
+strong inversion, for a gain of about 9 and a level that turns the latch's
+inputs well on. On that bench it decided within 1.4 to 2.3 ns, right at
+±1 mV, at all three temperatures. The committed comparator bench (bias_ref
+and the VCM buffer for bias, o2 through 100 kΩ, the strobe through level_up,
+level_down as the load) gives 1.80, 1.96 and 1.94 ns and no wrong decision at
+tt, slow_cold and fast_hot (``signoff sim`` of bench comparator), and two
+project rows now hold the delay under 5 ns and the wrong decisions at zero.
+The conversion bench brackets every strobe rise with one more corner 10 ns
+after it. At an input within about 0.3 mV of its
+offset the latch can stay balanced in simulation, because gear damps the
+unstable mode once the step is longer than the regeneration time; the SR
+latch then holds the last decision, which the modulator takes as one
+comparator error.
+
+1.10 Whole conversions with both fixes
+--------------------------------------
+
+The five conversions of the sign-off were run with the circuits of commit
+d77b966 before it landed, from the standalone netlist with the sign-off's
+corner headers (``python3 -m sauts.system``), side by side with other trials
+on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - tt
+     - whole conversion: TEMP 24.492 °C (−0.51 °C), bitstream mean 0.4052810
+       against a DC ratio of 0.4059854 (−0.00070), 44.9 µA, integrator 1 from
+       0.46 to 2.15 V, integrator 2 from 0.72 to 1.78 V, 713 devices,
+       119,085 accepted and 19,547 rejected time points, 3609 s of CPU
+   * - slow_cold
+     - whole conversion: TEMP −41.41 °C (−1.41 °C, of which −0.88 °C is the
+       DC ratio's own reading error at this corner), bitstream mean 0.3172238
+       against 0.3179353 (−0.00071), 31.9 µA, 115,507 and 17,866 time points,
+       3451 s
+   * - tt at −40 °C
+     - stopped at 11.63 ms, 35 ns after a strobe rise, on bias_ref's QA
+   * - tt at 125 °C
+     - stopped at 2.44 ms on bias_ref's QA, as the strobe's level_up output
+       began to fall, before the latch had moved
+   * - fast_hot
+     - no result: it ran past the 60-minute limit that the bench then set,
+       which is now 100 minutes
+
+The tt stop at 125 °C comes back at the same instant when the deck is rerun
+unchanged, with an unconnected RC added, with the delays of the logic input
+bridges at 2 ns and with their thresholds at 30 and 70% of VDDD, so it is a
+fixed property of the circuit's state there and not of the bs bridge. It
+takes eight minutes to reach, which makes it the case to study next.
+
+The bitstream error changed sign with the fix of 1.8, from +0.0013 to
+−0.0007 at tt, while the ten-clock measure of the steered currents moved from
++1.7e-3 to +1.5e-4 of μ. The rest is not the steered currents. The
+candidates are the quantization error of a single 256-clock conversion at
+this μ, which the model (not built yet) is to give, and the edges at tick 0.
 
 2. Operating point and start-up
 ===============================

@@ -43,8 +43,9 @@ test marked *planned* has not been run yet.
      - serious
      - C2 is one MIM unit of the sixteen in C1, and quarter-size copies reach
        integrator 2 in ϕ1 (``sc_network.sp``, ``current_steer.sp``).
-     - The system bench prints the swing of integrator 1. The model sweep of
-       μ is *planned*.
+     - The system bench prints the swing of integrator 1: 0.46 to 2.15 V in
+       the whole tt run of design notes 1.10, after C2 got its series
+       resistor (1.8). The model sweep of μ is *planned*.
    * - DR4
      - An R2/R1 error of 0.24% at the PCell default width is −1.0 °C at
        125 °C at 3σ.
@@ -113,8 +114,8 @@ test marked *planned* has not been run yet.
      - The system bench was budgeted at 400 devices and 20 minutes.
      - moderate
      - The system run prints its device count, accepted and rejected time
-       points and CPU time. sauts_analog now has 707 devices (lean level
-       shifters, design notes 1.5).
+       points and CPU time. sauts_analog now has 713 devices (lean level
+       shifters, design notes 1.5; the StrongARM latch, 1.9).
      - The system bench at every corner, recorded in the README.
    * - SR1
      - Trim reading error left out of the budget: a deterministic 0.11 °C

@@ -41,8 +41,9 @@ pending list, `signoff/pending`, with their reasons.
 
 The figures come from `signoff run signoff/sauts.toml` on a clean clone of
 commit cf85497 (the CI script), which ended SIGNOFF OPEN with every failure on
-the pending list. The commits after it change documents and the wording of the
-pending list only.
+the pending list, except the conversion rows, which come from whole runs of
+the circuits of commit d77b966 outside the sign-off (section 4). The comparator
+rows come from `signoff sim` of the comparator bench on the same circuits.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -52,15 +53,19 @@ pending list only.
 | test_leakage | 0.05% | 0.0137% (68.5 pA from a pin at VDDA) | fast_hot |
 | stability | ≥ 45° | 48.7° least, of 24 loop figures at 3 corners (the vcm buffer at slow_cold) | tt, slow_cold, fast_hot |
 | startup | 100 µs | 0 µs for 1 µs and 1 ms ramps (bias_ref is up before VDDA reaches 95%) | tt, slow_cold, fast_hot |
-| bitstream | ±0.0005 | +0.00082 at fast_hot, the one corner whose conversion ran whole; the others stopped part way (section 4) | pending |
-| reading, reading_ends, supply_current | see the limits file | none: the tt conversions stopped part way; fast_hot drew 66.0 µA | pending |
+| bitstream | ±0.0005 | −0.00070 at tt and −0.00071 at slow_cold; fast_hot gave no result (section 4) | pending |
+| reading | ±1.0 °C at 25 °C | −0.51 °C (TEMP 24.492 °C, trim code 32) | tt |
+| supply_current | 80 µA | 44.9 µA | tt |
+| reading_ends | see the limits file | none: the tt conversions at −40 and 125 °C stopped part way | pending |
 | model_agreement, trim_error and the stretch rows | see the limits file | none yet | pending: the model is not built |
 | logic_reset | 0 | 0 unknown outputs, RTL and gate netlist | no corner |
 | logic_bench, setup_slack, hold_slack, route_violations | see the limits file | none yet | pending: the testbench is not yet around the model, and the flow script is not built |
 
 The project adds rows of its own for the whole-macro start-up with VDDD
 absent, for the safe state of `level_up` (3.2e-7 V at worst, at fast_hot,
-against 0.3 V) and for the test mode. The whole-macro start-up has no figure
+against 0.3 V), for the comparator (a longest decision of 1.96 ns against
+5 ns and no wrong decision at ±1 mV, at tt, slow_cold and fast_hot) and for
+the test mode. The whole-macro start-up has no figure
 yet, and the test mode reads Q_CAL's temperature +0.28 to +2.06 °C off across
 the corners against a bound of ±0.5 °C. Both are on the pending list.
 
@@ -85,7 +90,7 @@ Two commands do all the set-up that they need on a fresh machine:
 
 Other targets: `make BENCH CORNER=tt` runs one bench at one corner (BENCH is
 one of system, curvature, supply, offset, leakage, stability, startup,
-startup_macro, test_mode and level_shift), `make gates` writes the gate
+startup_macro, test_mode, level_shift and comparator), `make gates` writes the gate
 netlist to `build/logic/`, `make signoff` runs the whole sign-off, and `make
 alpha-study` records the residual curvature at α = 47/3, 48/3 and 49/3 in
 `doc/results/alpha_study.txt`. `python3 -m sauts.system --clocks N` with the
@@ -120,35 +125,36 @@ aids:
 - Each CLK edge on which the logic can move an output (ticks 0, 1, 30, 31, 32,
   33, 60, 62 and 63 of every modulator clock, read from `rtl/sauts_pkg.sv`) is
   bracketed by the corners of a PWL source on an unloaded node, 1 ns before
-  and 3 ns after the edge. ngspice gives a bridge's ramp none of the care it
+  and 3 ns after the edge, and each strobe rise has one more corner 10 ns
+  after it, while the comparator's latch decides. ngspice gives a bridge's ramp none of the care it
   gives a source's corner, and without the brackets every bridge edge into the
   macro stopped the solver (design notes 1.4).
 
-sauts_analog has 707 kit devices. The solver options (gear, reltol 1e-3,
+sauts_analog has 713 kit devices. The solver options (gear, reltol 1e-3,
 2 µs maximum step) were chosen on two-clock trials: an edge time then costs
 about 50 accepted time points, and trap, though faster, rings in the static
 states of the DC ratio (design notes 1.5).
 
-The table below gives the system runs of the clean-clone sign-off of cf85497,
-five side by side with the rest of the sign-off on 8 cores.
+The table below gives whole runs of the circuits of commit d77b966, from the
+standalone netlist with the sign-off's corner headers (`python3 -m
+sauts.system`), five side by side with other trials on 8 cores (design notes
+1.10).
 
 | Run | Result | Accepted, rejected time points | CPU time |
 |---|---|---|---|
-| fast_hot | whole conversion: bitstream mean 0.5423934 against a DC ratio of 0.5415705, 66.0 µA, integrator 1 from 0.35 to 2.43 V | 125,418, 22,468 | 2668 s |
-| tt | stopped at 13.25 ms, 35 ns after a strobe rise | | |
-| tt at −40 °C | stopped at 11.00 ms, 35 ns after a strobe rise | | |
-| tt at 125 °C | stopped at 13.56 ms, 35 ns after a strobe rise | | |
-| slow_cold | stopped at 9.69 ms, 25 ns after a strobe rise | | |
+| tt | whole conversion: TEMP 24.492 °C, bitstream mean 0.4052810 against a DC ratio of 0.4059854, 44.9 µA, integrator 1 from 0.46 to 2.15 V | 119,085, 19,547 | 3609 s |
+| slow_cold | whole conversion: TEMP −41.41 °C, bitstream mean 0.3172238 against 0.3179353, 31.9 µA | 115,507, 17,866 | 3451 s |
+| tt at −40 °C | stopped at 11.63 ms, 35 ns after a strobe rise | | |
+| tt at 125 °C | stopped at 2.44 ms, at a strobe edge | | |
+| fast_hot | no result within the 60 minutes that the bench then allowed | | |
 
-Each stop is "Timestep too small" on an npn13G2 of bias_ref while the
-comparator's latch regenerates, after earlier stops on a snap of the
-comparator's preamplifier were removed (design notes 1.6 and 1.7). The
-conversion rows therefore stay pending. The one whole conversion misses the
-bitstream row at fast_hot by 0.00032, which is a finding of its own. A trial
-copy of the bench with two more brackets after each strobe rise, run outside
-the sign-off from the standalone netlist of cf85497, converted whole at tt
-(TEMP +0.98 °C off, 44.9 µA, bitstream mean 0.0013 above the DC ratio) but
-still stopped at −40 °C and at slow_cold (design notes 1.7).
+Each stop is "Timestep too small" on bias_ref's QA at a fast event of the
+comparator's strobe. Two findings of these runs changed the circuit: C2's
+sampling kicked integrator 1's input by up to 0.8 V, which raised I_PTAT by
+0.7% over the clocks and put the bitstream 0.0013 high (design notes 1.8),
+and the old latch took 35 ns to decide, when most conversions stopped (design
+notes 1.9). The bitstream row is still missed by 0.0002 at tt, now on the low
+side.
 
 ## 5. Documents
 
