@@ -314,13 +314,25 @@ on 8 cores.
        began to fall, before the latch had moved
    * - fast_hot
      - no result: it ran past the 60-minute limit that the bench then set,
-       which is now 100 minutes
+       which is now 100 minutes. The clean-clone sign-off of commit ac1ee56
+       ran it whole: TEMP 125.70 °C (+0.70 °C), bitstream −0.00105 from the
+       DC ratio, 66.0 µA, 124,910 and 21,305 time points, 4793 s; its tt,
+       slow_cold and stopped runs matched the rows above exactly
 
 The tt stop at 125 °C comes back at the same instant when the deck is rerun
 unchanged, with an unconnected RC added, with the delays of the logic input
 bridges at 2 ns and with their thresholds at 30 and 70% of VDDD, so it is a
 fixed property of the circuit's state there and not of the bs bridge. It
-takes eight minutes to reach, which makes it the case to study next.
+takes eight minutes to reach, which makes it the case to study next. The
+same deck with about 1 pF of MIM on bias_ref's gate lines (pb and pc to VDDA,
+nd to VSSA) ran past that instant, with and without 30 pF of MIM across VDDA.
+With both in the circuits, tt at −40 °C then stopped at 3.25 ms, 5 ns after
+a strobe rise, earlier than without them, so they only move the stop and are
+not in the circuits (the other runs with them gave no result within 90
+minutes at low priority beside the sign-off). Every stop of these runs falls
+after a strobe rise:
+5 ns after it, where the strobe's level_up output falls and the latch fires,
+or 35 ns after it.
 
 The bitstream error changed sign with the fix of 1.8, from +0.0013 to
 −0.0007 at tt, while the ten-clock measure of the steered currents moved from

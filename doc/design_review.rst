@@ -153,7 +153,11 @@ test marked *planned* has not been run yet.
        the solver options were chosen on two-clock trials (design notes
        1.5). The nine edge times are kept.
      - The system bench prints accepted and rejected time points, CPU time
-       and device count at every corner, recorded in the README.
+       and device count at every corner, recorded in the README. In the
+       clean-clone sign-off of ac1ee56 a whole conversion took 115,000 to
+       125,000 accepted time points and 75 to 80 minutes of CPU with five
+       side by side, over the plan's 60, and the CI run 104 minutes: still
+       open.
    * - DR14
      - The plan's phase sequence put ϕ2 and ϕ2d on one edge in one sentence
        and apart in another, so a model written from it runs ϕ2 one CLK

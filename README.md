@@ -40,10 +40,9 @@ so every figure is from the schematics. Rows without a figure are on the
 pending list, `signoff/pending`, with their reasons.
 
 The figures come from `signoff run signoff/sauts.toml` on a clean clone of
-commit cf85497 (the CI script), which ended SIGNOFF OPEN with every failure on
-the pending list, except the conversion rows, which come from whole runs of
-the circuits of commit d77b966 outside the sign-off (section 4). The comparator
-rows come from `signoff sim` of the comparator bench on the same circuits.
+commit ac1ee56 (the CI script), which ended SIGNOFF OPEN with every failure on
+the pending list. The CI run took 104 minutes on 8 cores, 100 of them in the
+sign-off, most of that in the five conversions side by side.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -53,7 +52,7 @@ rows come from `signoff sim` of the comparator bench on the same circuits.
 | test_leakage | 0.05% | 0.0137% (68.5 pA from a pin at VDDA) | fast_hot |
 | stability | ≥ 45° | 48.7° least, of 24 loop figures at 3 corners (the vcm buffer at slow_cold) | tt, slow_cold, fast_hot |
 | startup | 100 µs | 0 µs for 1 µs and 1 ms ramps (bias_ref is up before VDDA reaches 95%) | tt, slow_cold, fast_hot |
-| bitstream | ±0.0005 | −0.00070 at tt and −0.00071 at slow_cold; fast_hot gave no result (section 4) | pending |
+| bitstream | ±0.0005 | −0.00070 at tt, −0.00071 at slow_cold, −0.00105 at fast_hot (section 4) | pending |
 | reading | ±1.0 °C at 25 °C | −0.51 °C (TEMP 24.492 °C, trim code 32) | tt |
 | supply_current | 80 µA | 44.9 µA | tt |
 | reading_ends | see the limits file | none: the tt conversions at −40 and 125 °C stopped part way | pending |
@@ -135,26 +134,27 @@ sauts_analog has 713 kit devices. The solver options (gear, reltol 1e-3,
 about 50 accepted time points, and trap, though faster, rings in the static
 states of the DC ratio (design notes 1.5).
 
-The table below gives whole runs of the circuits of commit d77b966, from the
-standalone netlist with the sign-off's corner headers (`python3 -m
-sauts.system`), five side by side with other trials on 8 cores (design notes
-1.10).
+The table below gives the system runs of the clean-clone sign-off of
+ac1ee56, five side by side with the rest of the sign-off on 8 cores. The same
+five runs of the same circuits outside the sign-off (design notes 1.10) gave
+the same figures and stopped at the same instants.
 
 | Run | Result | Accepted, rejected time points | CPU time |
 |---|---|---|---|
-| tt | whole conversion: TEMP 24.492 °C, bitstream mean 0.4052810 against a DC ratio of 0.4059854, 44.9 µA, integrator 1 from 0.46 to 2.15 V | 119,085, 19,547 | 3609 s |
-| slow_cold | whole conversion: TEMP −41.41 °C, bitstream mean 0.3172238 against 0.3179353, 31.9 µA | 115,507, 17,866 | 3451 s |
+| tt | whole conversion: TEMP 24.492 °C (−0.51 °C), bitstream mean 0.4052810 against a DC ratio of 0.4059854 (−0.00070), 44.9 µA, integrator 1 from 0.46 to 2.15 V, integrator 2 from 0.72 to 1.78 V | 119,085, 19,547 | 4626 s |
+| slow_cold | whole conversion: TEMP −41.41 °C (−1.41 °C), bitstream mean −0.00071 from the DC ratio of 0.3179353, 31.9 µA | 115,507, 17,866 | 4457 s |
+| fast_hot | whole conversion: TEMP 125.70 °C (+0.70 °C), bitstream mean −0.00105 from the DC ratio of 0.5415705, 66.0 µA, integrator 1 from 0.40 to 2.44 V | 124,910, 21,305 | 4793 s |
 | tt at −40 °C | stopped at 11.63 ms, 35 ns after a strobe rise | | |
-| tt at 125 °C | stopped at 2.44 ms, at a strobe edge | | |
-| fast_hot | no result within the 60 minutes that the bench then allowed | | |
+| tt at 125 °C | stopped at 2.44 ms, 5 ns after a strobe rise | | |
 
 Each stop is "Timestep too small" on bias_ref's QA at a fast event of the
 comparator's strobe. Two findings of these runs changed the circuit: C2's
 sampling kicked integrator 1's input by up to 0.8 V, which raised I_PTAT by
 0.7% over the clocks and put the bitstream 0.0013 high (design notes 1.8),
 and the old latch took 35 ns to decide, when most conversions stopped (design
-notes 1.9). The bitstream row is still missed by 0.0002 at tt, now on the low
-side.
+notes 1.9). The bitstream row is still missed, now on the low side, by
+0.0002 at tt and slow_cold and 0.0006 at fast_hot. One conversion takes 75 to
+80 minutes of CPU under that load, over the 60 minutes that the plan allows.
 
 ## 5. Documents
 
