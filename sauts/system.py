@@ -18,6 +18,8 @@ START_S = 62e-6
 SETTLE_S = 10e-6
 TRIM_CODE = 32
 MAX_STEP_S = 2e-6
+# Wall-clock limit of one conversion, with five running side by side in CI
+CONVERSION_MINUTES = 100
 
 # Corners of the breakpoint source, before and after each CLK edge that can
 # move a logic output (None: no corner after)
@@ -241,7 +243,7 @@ def main(argv=None):
 
     if arguments.clocks is not None:
         text = spice.run(deck(header, netlist, logic, scale, logic_supply, clocks=arguments.clocks,
-                              options=arguments.options, max_step=arguments.max_step), folder, "conversion", minutes=100)
+                              options=arguments.options, max_step=arguments.max_step), folder, "conversion", minutes=CONVERSION_MINUTES)
         found = spice.values(text, ["supply", "o1_min", "o1_max", "o2_min", "o2_max"])
         print(f"supply_current_ua = {-found['supply'] * 1e6:.3f}")
         for name in ("o1_min", "o1_max", "o2_min", "o2_max"):
@@ -249,7 +251,7 @@ def main(argv=None):
     else:
         mu_dc, _ = frontend.ratio(header, netlist, folder, TRIM_CODE, options=arguments.options)
         text = spice.run(deck(header, netlist, logic, scale, logic_supply, options=arguments.options,
-                              max_step=arguments.max_step), folder, "conversion", minutes=100)
+                              max_step=arguments.max_step), folder, "conversion", minutes=CONVERSION_MINUTES)
         found = spice.values(text, ["done_s", "supply", "o1_min", "o1_max", "o2_min", "o2_max"]
                              + [f"bit{bit}" for bit in range(16)])
         code = sum(1 << bit for bit in range(16) if found[f"bit{bit}"] > 0.5 * logic_supply)
