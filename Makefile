@@ -8,12 +8,14 @@ PYTHON  ?= python3
 BUILD   := build
 RTL     := rtl/sauts_pkg.sv rtl/sauts_sequencer.sv rtl/sauts_decimator.sv rtl/sauts_logic.sv
 GATES   := $(BUILD)/logic/sauts_logic_gates.sp
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE    := $(BUILD)/layout/dvbe_core
 
 BENCHES := system curvature supply offset leakage stability startup startup_macro test_mode level_shift comparator
 
-.PHONY: all setup rtl gates test signoff pending conversion $(BENCHES) alpha-study clean
+.PHONY: all setup rtl gates layout test signoff pending conversion $(BENCHES) alpha-study clean
 
-all: rtl gates
+all: rtl gates layout
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -33,20 +35,39 @@ $(GATES): $(RTL) sauts/gates.py
 	$(PYTHON) -m sauts.gates $@
 
 # ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+# GDS, layout plot and the simulation netlist of the extraction
+layout: $(CORE).spice
+
+$(CORE).gds: layout/dvbe_core.py
+	mkdir -p $(BUILD)/layout
+	$(KLAYOUT_PYTHON) layout/dvbe_core.py $@
+
+$(CORE).spice: $(CORE).gds circuits/dvbe_core.sp sauts/extracted.py
+	signoff extract signoff/core.toml dvbe_core
+	$(PYTHON) -m sauts.extracted $(BUILD)/extracted/dvbe_core.spice $@
+
+layout-plot: $(CORE).gds
+	$(KLAYOUT_PYTHON) layout/dvbe_core.py $(CORE).gds doc/dvbe_core_layout.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 
-test: setup rtl gates
+test: setup rtl gates layout
 	$(PYTHON) -m pytest -q tests
 
 # One whole conversion at the typical corner
 conversion:
 	signoff sim $(CONFIG) system --corner tt
 
-signoff:
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 pending:

@@ -59,9 +59,9 @@ Cbs       bs_logic 0 5f
 * Measurements
 * ----------------------------------------------------------------------------
 * inp is VCM and inn is o2, so bs must be high after the first and third
-* strobes and low after the second and fourth, and each decision moves bs. The delay runs from strobeb at half of VDDA
-* to bs at half of VDDA; comparator_delay_ns is the longest of the four, and
-* comparator_wrong counts the wrong decisions.
+* strobes and low after the second and fourth, and each decision moves bs.
+* The delay runs from strobeb at half of VDDA to the next crossing of bs, so
+* a missed decision reads as a delay of a whole strobe period.
 
 .control
 save v(strobeb) v(bs) v(vdda)
@@ -72,10 +72,10 @@ meas tran s1 when v(strobeb)=$&half_v fall=1
 meas tran s2 when v(strobeb)=$&half_v fall=2
 meas tran s3 when v(strobeb)=$&half_v fall=3
 meas tran s4 when v(strobeb)=$&half_v fall=4
-meas tran b1 when v(bs)=$&half_v cross=1 td=7u
-meas tran b2 when v(bs)=$&half_v cross=2 td=7u
-meas tran b3 when v(bs)=$&half_v cross=3 td=7u
-meas tran b4 when v(bs)=$&half_v cross=4 td=7u
+meas tran b1 when v(bs)=$&half_v cross=1 td=$&s1
+meas tran b2 when v(bs)=$&half_v cross=1 td=$&s2
+meas tran b3 when v(bs)=$&half_v cross=1 td=$&s3
+meas tran b4 when v(bs)=$&half_v cross=1 td=$&s4
 meas tran v1 find v(bs) at=10.5u
 meas tran v2 find v(bs) at=20.5u
 meas tran v3 find v(bs) at=30.5u

@@ -70,8 +70,16 @@ XMNR1  bsb   sb    nr1   vssa  sg13_hv_nmos w=1u  l=0.5u as=0.29p ad=0.29p ps=2.
 XMNR2  nr1   bs    vssa  vssa  sg13_hv_nmos w=1u  l=0.5u as=0.29p ad=0.29p ps=2.58u  pd=2.58u
 
 * Wire load
+Cwpa   pa    vssa  2f
+Cwpb   pb    vssa  2f
+Cwlt   lt    vssa  1f
+Cwda   da    vssa  1f
+Cwdb   db    vssa  1f
 Cwla   la    vssa  2f
 Cwlb   lb    vssa  2f
+Cwsa   sa    vssa  2f
+Cwsb   sb    vssa  2f
 Cwbs   bs    vssa  5f
+Cwbsb  bsb   vssa  3f
 
 .ends comparator

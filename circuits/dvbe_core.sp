@@ -101,10 +101,4 @@ XR2u46  r2n46  vssa   vssa   rppd w=2.6u l=270u
 * Holds e1 - e2 through the few ns of skew and switch charge at each DEM and
 * phh edge. Without it the emitters jump by about 0.3 V.
 XCe    e1     e2     cap_cmim w=36u l=36u
-
-* wire load
-Cwe1   e1     vssa   5f
-Cwe2   e2     vssa   5f
-Cwr1   r1     vssa   5f
-Cwr2t  r2t    vssa   5f
 .ends dvbe_core

@@ -38,4 +38,8 @@ XMP4 outb xb   vdda vdda sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.29p  ad=0.29p  ps
 * as XMN4
 XMN5 outb xb   vssa vssa sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
 
+* wire load
+Cwx  x    vssa 2f
+Cwxb xb   vssa 2f
+
 .ends level_up

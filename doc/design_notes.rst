@@ -340,6 +340,87 @@ The bitstream error changed sign with the fix of 1.8, from +0.0013 to
 candidates are the quantization error of a single 256-clock conversion at
 this μ, which the model (not built yet) is to give, and the edges at tick 0.
 
+1.11 The strobe stop at 125 °C
+------------------------------
+
+The tt conversion at 125 °C of commit 5ebe707 stops at 2.43897 ms. A deck
+that starts saving 0.5 µs earlier (the sign-off's own conversion deck with a
+shorter ``tran``) reaches it in ten minutes. The waveforms show the stop 1.3 ns
+into the strobe's rise, while strobeb is still at 2.85 V and the latch has not
+moved: x of the strobe's level_up has fallen and xb is rising through its weak
+pull-up, the outputs overshoot the rails by 30 mV, and the step had grown to
+270 ps. The solver then fails at every step down to 2.5e-18 s and names
+bias_ref's QA, which sits still at 0.508 V. Three variants of the same deck
+were run to that instant:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Result
+   * - ``gmin=1e-11`` (default 1e-12)
+     - passes the instant and runs to 2.44 ms
+   * - ``itl4=500`` (100 in the bench)
+     - stops at the same instant
+   * - estimated wire loads on the comparator's inner nodes (1 to 3 fF on
+       pa, pb, lt, da, db, sa, sb, bsb) and on x and xb of every level_up
+       (2 fF)
+     - passes the instant and runs to 2.44 ms
+
+The comparator and level_up had wire loads only on their outputs, so their
+inner nodes switched within a few picoseconds at the step the solver had
+reached. The wire loads are now in both schematics. The solver options are
+unchanged, because a passed instant alone does not show that a change removes
+the stops rather than moving them (1.10). Whole conversions decide it.
+
+1.12 I_PTAT loses charge each time it enters integrator 1
+---------------------------------------------------------
+
+A 16-clock run at tt (the conversion deck with ``--clocks 16``, the extracted
+core and the wire loads of 1.11) saved the drain currents of the four steering
+switches, and each modulator clock's charge was integrated and divided by the
+static current of the DC run times the clock period. The table below gives
+the clocks by what the steering did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - I_PTAT into integrator 1
+     - I_PTAT in all
+     - I_CTAT into integrator 1
+   * - I_PTAT enters integrator 1
+     - 0.9945 to 0.9948
+     - 0.9946 to 0.9951
+     - 0.0001
+   * - I_PTAT stays in integrator 1
+     - 0.9998 to 1.0000
+     - 0.9998 to 1.0000
+     - 0
+   * - I_PTAT leaves to the dump
+     - 0.0001 to 0.0003
+     - 1.0056 to 1.0059
+     - 1.0002 to 1.0003
+
+Integrator 1's input s1 sits 21 mV above VCM while it takes I_PTAT and 31 mV
+below while it gives I_CTAT, because the folded-cascode OTA needs I/gm at its
+input to drive the integrating current through C1 (its gm is about 17 µS).
+I_PTAT leaves chop_amp through the source of its output NMOS, so the source
+steps by about 25 mV when the current moves from the dump to s1, the current
+falls by gm·ΔV, and the ΔVBE loop (90 kHz) restores it over a few µs. About
+0.5% of a clock's I_PTAT is lost to integrator 1 at each entry and comes back
+in the dump at the next exit. I_CTAT leaves through a drain and loses under
+0.03%. With about 0.66 entries for every clock of I_PTAT near μ = 0.41, the
+loss is −0.34% of I_PTAT, or −8e-4 of μ, which is the bitstream error of the
+whole runs (−7.0e-4 at tt). An ideal model of the same loop (two integrators,
+C2/C3 = 1/3, quarter-size feed-forward in ϕ1, the comparator at tick 60)
+gives a single-conversion error within ±1.2e-4 from μ = 0.30 to 0.60, so
+quantization is not the cause.
+
+The fix must keep the source of the output NMOS still: a common-gate PMOS
+between that source and the steering, or an OTA whose input moves much less
+than 21 mV (more gm, or a second stage). It is not in the circuits yet.
+
 2. Operating point and start-up
 ===============================
 
@@ -505,3 +586,31 @@ samples (the mismatch draws follow the device order) and gave −2.0 µV and
   The port is now there and the wells sit at vdda.
 - The DEM select lines switch up to 1.4 ns apart through level_up, which jumped
   the emitters by 0.3 V. 1.9 pF between e1 and e2 holds the step to 3 mV.
+
+5. Drawn core
+=============
+
+5.1 Magic's netlist turns self-heating back on
+----------------------------------------------
+
+The netlist that Magic extracts from the drawn core gives each npn13G2 only
+its Nx, so the card's default ``selft=1`` returns, with the thermal node that
+stalls the solver at microamperes (4.3). ``make layout`` therefore writes the
+simulation netlist from Magic's with ``selft=0`` added to every bipolar
+(``sauts/extracted.py``), and the macro's configuration names that file as the
+core's extracted netlist. It holds all of Magic's capacitance, and signoff
+matches it to the schematic. The core's own configuration simulates Magic's
+netlist unchanged. Its bench is one operating point, where the few microwatts
+in each bipolar heat it by a few millikelvin at the card's thermal
+resistance.
+
+5.2 ΔVBE reads above kT/q·ln 3
+------------------------------
+
+The core bench puts one unit sink on Q1 and three on Q2 and reads ΔVBE 1.3 to
+4.1% above kT/q·ln 3 across the corners, on the schematic and the extracted
+core alike. The card's forward ideality is 1.018, which accounts for 1.8%, and
+the rest grows with temperature and current. The row of the core therefore
+allows 0 to 5%, where a lost or doubled unit sink moves the figure by tens of
+percent.
+

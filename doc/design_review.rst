@@ -50,9 +50,12 @@ test marked *planned* has not been run yet.
      - An R2/R1 error of 0.24% at the PCell default width is −1.0 °C at
        125 °C at 3σ.
      - serious
-     - Every unit of R1, R1/3 and R2 is rppd 2.6 µm by 270 µm.
-     - The model's 3σ row and the mismatch run of the drawn core are
-       *planned*.
+     - Every unit of R1, R1/3 and R2 is rppd 2.6 µm by 270 µm, drawn as
+       interleaved units with a dummy at each end (``layout/dvbe_core.py``).
+     - The core's own configuration (``signoff/core.toml``) reads R2/R1 on
+       20 fixed-seed mismatch samples of the extracted core: σ/mean is
+       0.029% against 0.035% (``signoff run signoff/core.toml``, before the
+       commit of the drawn core). The model's 3σ row is *planned*.
    * - DR5
      - Budget shares not held by the rows, and their sum over ±1.0 °C at
        125 °C.

@@ -35,9 +35,10 @@ SystemVerilog in `rtl/`.
 
 ## 2. Results
 
-The table below gives the state of every locked row. No block is drawn yet,
-so every figure is from the schematics. Rows without a figure are on the
-pending list, `signoff/pending`, with their reasons.
+The table below gives the state of every locked row. The ΔVBE core is drawn
+(section 5), and every bench that holds it simulates its extracted netlist;
+the other blocks are schematics. Rows without a figure are on the pending
+list, `signoff/pending`, with their reasons.
 
 The figures come from `signoff run signoff/sauts.toml` on a clean clone of
 commit ac1ee56 (the CI script), which ended SIGNOFF OPEN with every failure on
@@ -77,20 +78,25 @@ and 49/3 (`doc/results/alpha_study.txt`).
 ## 3. Use
 
 The project needs the tools of this machine's image on PATH: ngspice 45 with
-XSPICE, yosys with its built-in slang front end, Icarus Verilog, Python 3 and
-`signoff`, the sign-off command of the design flow. Only a `signoff run` whose
+XSPICE, yosys with its built-in slang front end, Icarus Verilog, Magic, Netgen,
+Python 3, a Python with the klayout module (`PYTHON_EXE`) and `signoff`, the
+sign-off command of the design flow. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the pending list.
 
 Two commands do all the set-up that they need on a fresh machine:
 
     make conversion    # one whole conversion at the typical corner (signoff sim ... system --corner tt)
-    make test          # installs pytest, builds the logic and its gate netlist, runs the project's tests
+    make test          # installs pytest, builds the logic, its gate netlist and the drawn core, runs the project's tests
+
+`make layout` must run before `signoff sim` or `signoff run`, because every
+bench that holds the core reads its extracted netlist (`make test` runs it).
 
 Other targets: `make BENCH CORNER=tt` runs one bench at one corner (BENCH is
 one of system, curvature, supply, offset, leakage, stability, startup,
 startup_macro, test_mode, level_shift and comparator), `make gates` writes the gate
-netlist to `build/logic/`, `make signoff` runs the whole sign-off, and `make
+netlist to `build/logic/`, `make layout-plot` redraws the layout plot, `make
+signoff` runs the sign-off of the drawn core and then of the macro, and `make
 alpha-study` records the residual curvature at α = 47/3, 48/3 and 49/3 in
 `doc/results/alpha_study.txt`. `python3 -m sauts.system --clocks N` with the
 SIGNOFF_ variables of a run folder stops a conversion after N counted clocks,
@@ -156,7 +162,45 @@ notes 1.9). The bitstream row is still missed, now on the low side, by
 0.0002 at tt and slow_cold and 0.0006 at fast_hot. One conversion takes 75 to
 80 minutes of CPU under that load, over the 60 minutes that the plan allows.
 
-## 5. Documents
+## 5. Drawn core
+
+`layout/dvbe_core.py` draws dvbe_core with the kit's SG13_dev PCells and
+straight wiring. Q3, Q1, Q2 and Q_CAL sit in one row between two dummy
+bipolars. The four unit sinks and their reference are split into 1 µm halves
+in the order ref 0 1 2 3 3 2 1 0 ref, so all five share one centroid. R1, R1/3
+and R2 are 51 rppd units of 2.6 µm by 270 µm in one row, with R1 at units 13,
+26 and 39, R1/3 at 27, R2 as a serpentine through the rest and a shorted dummy
+at each end. The core is 195 µm by 332 µm (64,781 µm²).
+
+![dvbe_core](doc/dvbe_core_layout.png)
+
+`make layout` writes the GDS and the simulation netlist of the extraction to
+`build/layout/`. Magic's netlist gives the bipolars the card's default
+self-heating, so the simulation netlist adds `selft=0` to each, as in the
+schematic (design notes 5.1). `signoff/core.toml` holds the core alone. The
+table below gives its rows from `signoff run signoff/core.toml` on the
+extracted core, which ended SIGNOFF PASS with zero DRC errors and an LVS
+match, before the commit that drew the core.
+
+| Row | Limit | Figure | Corners |
+|---|---|---|---|
+| dvbe (ΔVBE of one unit against three, above kT/q·ln 3) | 0 to 5% | 2.4% at tt, 1.3% at slow_cold, 4.1% at fast_hot (design notes 5.2) | tt, slow_cold, fast_hot |
+| alpha_mismatch (σ/mean of R2/R1, 20 fixed-seed samples) | 0.035% | 0.029% | tt |
+
+## 6. Planted faults
+
+Each planted fault is a patch in `tests/cases/faults/` that signoff applies to
+a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| The comparator's preamplifier gates swapped | `signoff/sauts.toml` | comparator_decisions (four wrong decisions of four) |
+| The via of Q1's emitter to e1 left out of the drawn core | `signoff/core.toml` | LVS |
+
+The fault that moves a figure of the model and the logic fault come with the
+model and the logic testbench, and are on the pending list.
+
+## 7. Documents
 
 - `doc/design_review.rst` keeps every finding of the design review, its fix and
   the test that covers it.
