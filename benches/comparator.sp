@@ -62,10 +62,12 @@ Cbs       bs_logic 0 5f
 * strobes and low after the second and fourth, and each decision moves bs.
 * The delay runs from strobeb at half of VDDA to the next crossing of bs, so
 * a missed decision reads as a delay of a whole strobe period.
+* The step is held to 50 ns. With 0.5 us, gear damped the regeneration of a
+* 1 mV decision at ff with wcs passives, and the latch kept its last state.
 
 .control
 save v(strobeb) v(bs) v(vdda)
-tran 1n 42u 0 0.5u
+tran 1n 42u 0 50n
 meas tran supply find v(vdda) at=7u
 let half_v = supply / 2
 meas tran s1 when v(strobeb)=$&half_v fall=1

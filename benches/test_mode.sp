@@ -45,7 +45,9 @@ Btdie   tdie 0 v=temper
 * remove a, and the two remaining equations give b and R. Then b = n(T) k T/q,
 * with the npn13G2 card's ideality n(T) = nf (1 + tnf (T - 300.15 K)),
 * nf = 1.018 and tnf = 1.5e-4/K, which is a quadratic in T. A constant nf
-* read 6 C high at 125 C.
+* read 6 C high at 125 C. The card's reverse Early voltage (VER = 5.3 V) makes
+* the base charge grow with VBE, which steepens the slope by about 0.5% at
+* 25 C, so b is scaled back by that factor in a few fixed-point passes.
 
 .control
 op
@@ -62,7 +64,20 @@ let rs = ((v2-v1) - b*l2) / (i2-i1)
 let quad_a = 1.018*1.5e-4
 let quad_b = 1.018*(1 - 1.5e-4*300.15)
 let quad_c = b/8.617333e-5
-let tcal = (sqrt(quad_b*quad_b + 4*quad_a*quad_c) - quad_b)/(2*quad_a) - 273.15
+let tk = (sqrt(quad_b*quad_b + 4*quad_a*quad_c) - quad_b)/(2*quad_a)
+
+* reverse Early effect of the card (PE, ME, VER) at the 3 uA junction voltage
+let vj = v2 - rs*i2
+let grade = (1 - vj/0.92)^(-0.12)
+let q1 = 1 + 0.92/0.88*(1 - (1 - vj/0.92)^0.88)/5.3
+let pass = 0
+while pass < 6
+  let nvt = 1.018*(1 + 1.5e-4*(tk - 300.15))*8.617333e-5*tk
+  let quad_c = b*(1 - nvt*grade/(5.3*q1))/8.617333e-5
+  let tk = (sqrt(quad_b*quad_b + 4*quad_a*quad_c) - quad_b)/(2*quad_a)
+  let pass = pass + 1
+end
+let tcal = tk - 273.15
 let vpin_1ua = v1
 let vpin_3ua = v2
 let vpin_10ua = v3

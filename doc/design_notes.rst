@@ -373,6 +373,15 @@ reached. The wire loads are now in both schematics. The solver options are
 unchanged, because a passed instant alone does not show that a change removes
 the stops rather than moving them (1.10). Whole conversions decide it.
 
+With the wire loads in, a trial of four times the OTA bias (for 1.12)
+stopped the same way at 0.189 ms, on the strobe rise at the end of the
+second counted clock, in three and a half minutes. That deck, cut at 0.2 ms,
+passed the instant both with ``gmin=1e-11`` and with the latch, its input
+pair and the SR latch of the comparator fed from VDDA through 1 kΩ of rppd
+and 1 pF of MIM, so that the latch's current burst at the strobe comes from a
+local capacitor and not through VDDA, which bias_ref shares. Every stop so far
+falls within a few ns of a strobe rise and names bias_ref's QA.
+
 1.12 I_PTAT loses charge each time it enters integrator 1
 ---------------------------------------------------------
 
@@ -420,6 +429,59 @@ quantization is not the cause.
 The fix must keep the source of the output NMOS still: a common-gate PMOS
 between that source and the steering, or an OTA whose input moves much less
 than 21 mV (more gm, or a second stage). It is not in the circuits yet.
+
+1.13 Whole conversions with the drawn core and the wire loads
+-------------------------------------------------------------
+
+The five conversions of the sign-off were run with the circuits of commit
+0baa68f (the extracted core and the wire loads of 1.11) from the standalone
+netlist with the sign-off's corner headers, side by side with other trials
+on 8 cores. Every one ran whole, the tt runs at −40 and 125 °C included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Reading error
+     - Bitstream against the DC ratio
+     - Supply
+     - Accepted, rejected time points
+     - CPU time
+   * - tt
+     - −0.55 °C
+     - −0.00076
+     - 44.9 µA
+     - 119,409, 21,481
+     - 4357 s
+   * - tt at −40 °C
+     - −0.55 °C
+     - −0.00069
+     - 35.6 µA
+     - 119,550, 20,365
+     - 4304 s
+   * - tt at 125 °C
+     - −0.93 °C
+     - −0.00123
+     - 58.9 µA
+     - 119,907, 18,636
+     - 4259 s
+   * - slow_cold
+     - −1.45 °C (DC ratio alone −0.88 °C)
+     - −0.00077
+     - 31.9 µA
+     - 116,072, 17,655
+     - 4220 s
+   * - fast_hot
+     - +0.70 °C (DC ratio alone +1.49 °C)
+     - −0.00105
+     - 66.0 µA
+     - 126,669, 22,097
+     - 4468 s
+
+The readings at −40 and 125 °C meet reading_ends. The bitstream error is the
+charge loss of 1.12 at every corner, and at 125 °C it is most of the
+−0.93 °C. Each conversion took 70 to 75 minutes of CPU with nine jobs on
+8 cores, over the plan's 60.
 
 2. Operating point and start-up
 ===============================
