@@ -13,7 +13,7 @@ CORE    := $(BUILD)/layout/dvbe_core
 
 BENCHES := system curvature supply offset leakage stability startup startup_macro test_mode level_shift comparator
 
-.PHONY: all setup rtl gates layout test signoff pending conversion $(BENCHES) alpha-study clean
+.PHONY: all setup rtl gates layout layout-plot test signoff pending conversion $(BENCHES) alpha-study mismatch clean
 
 all: rtl gates layout
 
@@ -81,6 +81,12 @@ $(BENCHES):
 alpha-study:
 	mkdir -p doc/results
 	$(PYTHON) -m sauts.alpha_study | tee doc/results/alpha_study.txt
+
+# Error after the 25 C trim over 20 fixed-seed mismatch samples of the front end at tt
+mismatch: layout
+	signoff sim benches/mismatch.toml mismatch --corner tt -j 2 --out $(BUILD)/mismatch; status=$$?; \
+	$(PYTHON) -m sauts.mismatch summary $(BUILD)/mismatch/spec/mismatch | tee $(BUILD)/mismatch/summary.txt; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

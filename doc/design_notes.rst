@@ -590,9 +590,23 @@ fast_hot. Two causes were found and removed:
   has tnf = 1.5e-4/K, so n is 1.033 at 125 °C. The bench now solves
   b = n(T)·kT/q for T.
 
-The errors are now +0.94, +0.28 and +2.06 °C (the sign-off run of commit
-a0bfa06), against the project's bound of
-±0.5 °C. The remaining cause is not found. Open.
+The errors were then +0.94, +0.28 and +2.06 °C (the sign-off run of commit
+a0bfa06), against the project's bound of ±0.5 °C. The crossed-corner runs
+(crossed-corner results, section 4.4) found the last two causes on copies of
+the bench:
+
+- The card's reverse Early voltage (VER = 5.3 V) makes the base charge grow
+  with VBE, so the slope of V against ln I is about 0.5% steeper than
+  n(T)·kT/q at 25 °C. Q_CAL forced with no switch read +0.91 to +2.65 °C with
+  the old evaluation and −0.02 to +0.12 °C with the card's factor in it. The
+  bench now takes that factor (``signoff sim signoff/sauts.toml test_mode``
+  after commit 9b2c23f gives −0.51, −0.64 and −0.47 °C).
+- The collector-base switch path's resistance rises with current (951, 963
+  and 980 Ω at 1, 3 and 10 µA at tt), which the fit's linear term cannot
+  take. XMNB1 and XMNB2 at 8 µm gave −0.25, −0.35 and −0.17 °C with
+  test_leakage at 0.024% at fast_hot, within its row and above the plan's
+  0.02% share. That change waits for a rerun of the five conversions, which
+  every circuit change of sauts_analog needs (1.13). Open.
 
 4.2 Buffer compensation
 -----------------------
@@ -648,6 +662,27 @@ samples (the mismatch draws follow the device order) and gave −2.0 µV and
   The port is now there and the wells sit at vdda.
 - The DEM select lines switch up to 1.4 ns apart through level_up, which jumped
   the emitters by 0.3 V. 1.9 pF between e1 and e2 holds the step to 3 mV.
+
+4.7 The trim range against mismatch
+-----------------------------------
+
+``make mismatch`` trims 20 fixed-seed mismatch samples of the front end at
+tt at 25 °C and reads them at −40 and 125 °C (front-end mismatch results).
+The trim codes run from 16 to 61, with a σ of 11.2 codes (about 1.1 °C), so
+the mean plus 3σ is code 69, past the 6-bit range, and the process corners
+move the nominal code by about −14 and +9 more (codes 5 and 54 at the
+crossed corners ss_rc_bcs and ff_rc_wcs, crossed-corner results). The 6-bit
+trim of ±3.2 °C does not cover 3σ of mismatch with the corners. A wider
+range needs a seventh bit or a coarser step, and a coarser step costs trim
+resolution against the budget's ±0.07 °C. Open.
+
+The same runs found that the DC ratio taken as the mean of the per-state
+ratios keeps the square of chop_amp's unchopped offset once mismatch is on,
+because I_PTAT differs by up to ±55% between the two ϕH halves of a static
+state. A conversion integrates both halves in every clock, so the mismatch
+bench averages each ϕH pair's currents before the ratio. Without mismatch
+both ratios are equal, so no locked row moves, but the curvature and system
+benches should take the same pairing before any row runs with mismatch.
 
 5. Drawn core
 =============

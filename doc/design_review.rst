@@ -55,7 +55,10 @@ test marked *planned* has not been run yet.
      - The core's own configuration (``signoff/core.toml``) reads R2/R1 on
        20 fixed-seed mismatch samples of the extracted core: σ/mean is
        0.029% against 0.035% (``signoff run signoff/core.toml``, before the
-       commit of the drawn core). The model's 3σ row is *planned*.
+       commit of the drawn core). ``make mismatch`` trims 20 samples of the
+       front end at 25 °C: −0.51 to +0.66 °C at 125 °C at 3σ, with the
+       spread mostly on the I_CTAT side (front-end mismatch results). The
+       model's 3σ row is *planned*.
    * - DR5
      - Budget shares not held by the rows, and their sum over ±1.0 °C at
        125 °C.
@@ -98,8 +101,11 @@ test marked *planned* has not been run yet.
      - The test path reads ΔVBE 2 K off through switch resistance, and an
        Nx = 1 device heats by 0.3 K.
      - moderate
-     - Q_CAL is npn13G2 with Nx = 4. The tester forces three currents.
-     - ``test_mode`` bench (SR2) with TEST high.
+     - Q_CAL is npn13G2 with Nx = 4. The tester forces three currents, and
+       the evaluation removes a constant series resistance and takes the
+       card's n(T) and reverse Early factor (design notes 4.1).
+     - ``test_mode`` bench (SR2) with TEST high: −0.51 to −0.64 °C against
+       ±0.5 °C, pending on the switch's current-dependent resistance.
    * - DR11
      - Without VDDD, a level shifter may power up closed and put 3.3 V
        reverse across Q_CAL.
@@ -117,8 +123,9 @@ test marked *planned* has not been run yet.
      - The system bench was budgeted at 400 devices and 20 minutes.
      - moderate
      - The system run prints its device count, accepted and rejected time
-       points and CPU time. sauts_analog now has 713 devices (lean level
-       shifters, design notes 1.5; the StrongARM latch, 1.9).
+       points and CPU time. sauts_analog now has 722 devices (lean level
+       shifters, design notes 1.5; the StrongARM latch, 1.9; the drawn core's
+       split sinks and dummies).
      - The system bench at every corner, recorded in the README.
    * - SR1
      - Trim reading error left out of the budget: a deterministic 0.11 °C
@@ -156,10 +163,10 @@ test marked *planned* has not been run yet.
        the solver options were chosen on two-clock trials (design notes
        1.5). The nine edge times are kept.
      - The system bench prints accepted and rejected time points, CPU time
-       and device count at every corner, recorded in the README. In the
-       clean-clone sign-off of ac1ee56 a whole conversion took 115,000 to
-       125,000 accepted time points and 75 to 80 minutes of CPU with five
-       side by side, over the plan's 60, and the CI run 104 minutes: still
+       and device count at every corner, recorded in the README. A whole
+       conversion takes 116,000 to 127,000 accepted time points and 70 to
+       80 minutes of CPU with five or more side by side, over the plan's 60
+       (design notes 1.10 and 1.13), and the CI run 104 minutes: still
        open.
    * - DR14
      - The plan's phase sequence put ϕ2 and ϕ2d on one edge in one sentence
@@ -198,8 +205,10 @@ test marked *planned* has not been run yet.
      - The system bench brackets each CLK edge that can move a logic output
        with the corners of a PWL on an unloaded node (design notes 1.4), a
        simulation aid that the bench and the README name.
-     - The system bench passes its edges at every corner. The conversions
-       still stop on the solver elsewhere (design notes 1.6 and 1.7).
+     - The system bench passes its edges at every corner. With the wire
+       loads of design notes 1.11, the five conversions of the sign-off ran
+       whole (design notes 1.13); earlier runs stopped on the solver within a
+       few ns of a strobe rise (design notes 1.6, 1.7 and 1.10).
    * - DR18
      - Reset and the safe state put all four unit sinks on Q2, so the ΔVBE
        loop sat railed until the first edge after START.

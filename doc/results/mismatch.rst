@@ -1,0 +1,184 @@
+===========================================
+Front-end mismatch after the one-point trim
+===========================================
+
+The front end was simulated on 20 fixed-seed mismatch samples at the typical
+corner. Each sample was trimmed at 25 °C on its own DC current ratio and read
+at −40, 25 and 125 °C. After the trim the error lies within −0.33 to +0.18 °C
+at −40 °C and within −0.51 to +0.66 °C at 125 °C (mean ± 3σ). No sample
+failed.
+
+1. Method
+=========
+
+1.1 Conditions
+--------------
+
+The conditions of every run are given below.
+
+=========  ================================================================
+Corner     tt, VDDA 3.3 V, VDDD 1.2 V
+Netlists   the extraction of the drawn dvbe_core, schematics of the other leaves
+Mismatch   the kit's mismatch sections of MOS, resistors, HBT and MIM
+Samples    20, sample N with seed N (the seeds of amp_offset)
+Trim       at 25 °C, over the 64 codes
+Readings   −40, 25 and 125 °C at the trimmed code
+Scale      T = A·μ + B, with A and B from the decimator's package
+=========  ================================================================
+
+signoff draws each sample, and a sample keeps its draw in every DC run. A
+repeat of sample 1's 25 °C run at code 16 from its header and netlist gave
+the same currents to all printed digits.
+
+1.2 Ratio
+---------
+
+Each DC run is the one of the curvature bench, over the eight static ϕH, ϕL
+and DEM states, with I_PTAT and I_CTAT measured at the steering. In the
+static states chop_amp's offset is not chopped, and I_PTAT differs between
+the two ϕH halves of one DEM state by up to ±55% (sample 18, median ±27%). A
+conversion integrates both halves in every clock, so the offset cancels in
+the current. The ratio used here therefore averages the currents of each ϕH
+pair first, and then takes the mean of the four ratios over the DEM and ϕL
+states.
+
+The curvature bench's ratio, the mean over all eight static states, keeps
+the square of that offset. It is listed for comparison as the static ratio,
+read at the same code. Without mismatch the two ratios are equal, and the
+bench gives the curvature bench's figures at trim code 32 (−0.0292, +0.0198
+and −0.0095 °C at −40, 25 and 125 °C).
+
+1.3 Trim search
+---------------
+
+A line through the readings at codes 16 and 48 gives the crossing of 25 °C,
+and the two codes around it are read. If they do not straddle 25 °C, the
+search steps on by one code. For a monotonic reading this is the code that
+the bisection of the curvature bench picks, found in 3 or 4 DC runs in place
+of 8. A bisection on the same reading gave the same code for samples 3 (code
+61) and 15 (code 16).
+
+2. Results
+==========
+
+2.1 Samples
+-----------
+
+The table below gives the trim code and the errors after trim of each
+sample in °C, and the static ratio's error at 25 °C at the same code.
+
+======  =========  =========  =========  =========  ==============
+Sample  Trim code     −40 °C      25 °C     125 °C   Static, 25 °C
+======  =========  =========  =========  =========  ==============
+     1         45    −0.0362    +0.0163    −0.0266         −0.2947
+     2         29    −0.0612    +0.0307    +0.1100         −2.4124
+     3         61    +0.0880    +0.0206    −0.2994         −7.0602
+     4         37    −0.2041    +0.0017    +0.3900         −0.8215
+     5         52    +0.0282    +0.0428    −0.0762        −15.5274
+     6         29    −0.1986    −0.0321    +0.2562         −0.1622
+     7         39    +0.0264    +0.0427    −0.0742         −4.3542
+     8         35    −0.0264    −0.0226    −0.1572         −6.9309
+     9         22    −0.0923    +0.0402    +0.2177         −1.0779
+    10         30    −0.1230    −0.0042    +0.1670         −8.3703
+    11         42    −0.0813    +0.0330    +0.1542         −0.0686
+    12         43    −0.1828    −0.0384    +0.1864         −0.3835
+    13         43    −0.0636    −0.0073    −0.0221         −0.3385
+    14         32    −0.0428    −0.0230    −0.1116         −5.5514
+    15         16    −0.2202    −0.0062    +0.3853         −1.6133
+    16         43    −0.1307    +0.0373    +0.3093         −4.3111
+    17         21    −0.0009    −0.0096    −0.1792         −4.2296
+    18         39    −0.0367    +0.0401    +0.0906        −12.4553
+    19         21    −0.1495    −0.0161    +0.1893         −2.2705
+    20         35    −0.0461    −0.0090    −0.0494        −12.2357
+======  =========  =========  =========  =========  ==============
+
+2.2 Spread
+----------
+
+The spread of the errors over the 20 samples is given below in °C, with σ
+over n − 1 as signoff takes it.
+
+=============  =========  =========  =========
+Statistic         −40 °C      25 °C     125 °C
+=============  =========  =========  =========
+Mean             −0.0777    +0.0068    +0.0730
+σ                 0.0847     0.0273     0.1945
+Mean − 3σ        −0.3318    −0.0750    −0.5106
+Mean + 3σ        +0.1764    +0.0887    +0.6566
+=============  =========  =========  =========
+
+The largest single error is +0.3900 °C (sample 4, 125 °C), and the largest
+3σ bound is +0.66 °C at 125 °C. That bound is over the stretch goal of
+±0.5 °C at 3σ that the specification sets on the model, and over the
+±0.52 °C that the error budget gives residual curvature, half a trim step,
+the non-PTAT spread of VBE and α mismatch together (Sauts architecture,
+section 7).
+
+The trim codes run from 16 to 61, with a mean of 35.7 and a σ of 11.2
+codes, about 1.1 °C at 25 °C. Without mismatch the code is 32.
+
+2.3 Sources
+-----------
+
+I_PTAT, averaged over each ϕH pair, lies 0.040% below the run without
+mismatch on average, with a σ of 0.033%. Its deviation is the same at all
+three temperatures within 0.014%, and it correlates only weakly with the
+error at 125 °C (r = −0.32). Most of the spread after trim therefore comes
+from the I_CTAT side, that is from VBE, vbe_amp and R2.
+
+2.4 Trim range
+--------------
+
+The mean code plus 3σ is 69, past the last code. A normal spread of this σ
+puts about 0.6% of parts past code 63 at the typical corner, and the process
+corners move the code by about −14 and +9 on top of that. In the earlier run
+of section 3, sample 3 needed a code above 63 and still read +0.0725 °C at
+25 °C at code 63. The 6-bit range does not cover 3σ of mismatch together with
+the process corners.
+
+2.5 Static ratio
+----------------
+
+At the trimmed codes the static ratio reads −15.53 to −0.07 °C at 25 °C
+(mean −4.52 °C, σ 4.63 °C), far beyond the ±3 °C of the trim. A first trial
+on the schematic core that trimmed on the static ratio ran samples 1 and 2
+to code 0, where they still read 14.29 and 0.66 °C low. This is an error of
+the DC ratio and not of the sensor. The curvature bench, the system bench's
+DC-ratio reference for the bitstream and any model that takes its currents
+from the static states need the ϕH pairs averaged in current before they can
+be run with mismatch.
+
+3. Run
+======
+
+The figures above come from one run of ``make mismatch`` on commit 0baa68f
+with the mismatch bench added. The target makes the extracted core
+(``make layout``), runs ``signoff sim benches/mismatch.toml mismatch
+--corner tt -j 2 --out build/mismatch`` and then ``python3 -m
+sauts.mismatch summary build/mismatch/spec/mismatch``, which writes the
+tables of section 2 to ``build/mismatch/summary.txt``. benches/mismatch.toml
+adds the bench and three stretch rows with ``samples = 20`` and ``statistic
+= "3sigma"`` to the sign-off configuration. It is kept out of signoff/ so
+that the sign-off does not run it. The cost of the run is given below.
+
+==============  ===============================================================
+DC runs         119, of which each sample took 3 or 4 at 25 °C and 2 at the ends
+Time            64.5 min on two ngspice threads
+CPU time        120 min, about 60 s a DC run
+Failed samples  0 of 20
+==============  ===============================================================
+
+The machine was shared, with a load of 10 to 11 on 8 cores. The curvature
+bench itself would need 15 DC runs a sample, 300 in all.
+
+An earlier run of the same bench on commit 5ebe707, with the schematic of
+dvbe_core, is compared below as mean ± 3σ and largest error in °C. The
+extracted netlist orders its devices differently, so the same seeds draw
+other samples there.
+
+=======  ==========  ===============  ===============  =======  =========  ========
+Commit   dvbe_core   At −40 °C        At 125 °C        Largest  Codes      Time
+=======  ==========  ===============  ===============  =======  =========  ========
+0baa68f  extracted   −0.33 to +0.18   −0.51 to +0.66   0.39     16 to 61   64.5 min
+5ebe707  schematic   −0.33 to +0.15   −0.48 to +0.61   0.38     13 to 63   67.5 min
+=======  ==========  ===============  ===============  =======  =========  ========
