@@ -428,7 +428,19 @@ quantization is not the cause.
 
 The fix must keep the source of the output NMOS still: a common-gate PMOS
 between that source and the steering, or an OTA whose input moves much less
-than 21 mV (more gm, or a second stage). It is not in the circuits yet.
+than 21 mV (more gm, or a second stage). Four times the OTA's tail current,
+with wider folding sinks to match, was tried in both integrators:
+
+- In the 16-clock run, s1 moved 25 mV instead of 56 mV, and the loss at each
+  entry fell from 0.5% to 0.22%.
+- A whole tt conversion (with the comparator's latch on the RC-fed supply
+  of 1.11 as well) gave a bitstream error of −0.00046 against ±0.0005, a
+  reading of −0.33 °C and 58.6 µA, in 119,765 accepted time points and
+  4702 s of CPU.
+
+That change is not in the circuits yet: it costs 13.7 µA, leaves the row
+with little margin, and needs the five conversions rerun. The common-gate
+PMOS would remove the cause rather than shrink it.
 
 1.13 Whole conversions with the drawn core and the wire loads
 -------------------------------------------------------------
@@ -648,6 +660,18 @@ target of 10 µV at 3σ. The first full run, on the 48-unit netlist, drew other
 samples (the mismatch draws follow the device order) and gave −2.0 µV and
 7.8 µV. The systematic part comes from the transients at each ϕH edge, about
 −1 µV a clock at the nominal corner. Open.
+
+The sign-off of commit 9b2c23f, the first with the extracted core, draws new
+samples again, because the core's devices are now those of the layout (the
+sinks in halves and the dummies). The row then fails: −44.8 to +31.3 µV as
+mean and 3σ. Eighteen samples lie within −9.2 to +0.9 µV, and samples 1 and
+20 read −31.9 and −51.6 µV, so the spread comes from two samples and not
+from a shift of all of them. The mismatch runs of the front end (4.7) show
+chop_amp's raw offset moving I_PTAT by up to ±55% between the ϕH halves of a
+static state, so a residual that grows faster than the raw offset in a few
+samples is the first suspect. The two samples have not been analysed yet,
+and the row is on the pending list. No attempt at the design target of
+10 µV was made in this round.
 
 4.6 Smaller items
 -----------------

@@ -54,8 +54,8 @@ test marked *planned* has not been run yet.
        interleaved units with a dummy at each end (``layout/dvbe_core.py``).
      - The core's own configuration (``signoff/core.toml``) reads R2/R1 on
        20 fixed-seed mismatch samples of the extracted core: σ/mean is
-       0.029% against 0.035% (``signoff run signoff/core.toml``, before the
-       commit of the drawn core). ``make mismatch`` trims 20 samples of the
+       0.029% against 0.035% (``signoff run signoff/core.toml`` in the
+       clean-clone CI run of 9b2c23f). ``make mismatch`` trims 20 samples of the
        front end at 25 °C: −0.51 to +0.66 °C at 125 °C at 3σ, with the
        spread mostly on the I_CTAT side (front-end mismatch results). The
        model's 3σ row is *planned*.
@@ -77,7 +77,9 @@ test marked *planned* has not been run yet.
      - 30 µV of offset costs 0.19 °C, not 0.08 °C.
      - moderate
      - Design target of 10 µV at 3σ for the nested chopper.
-     - Offset bench, 20 fixed-seed samples.
+     - Offset bench, 20 fixed-seed samples. On the extracted core two samples
+       read −31.9 and −51.6 µV, so the row fails and is pending (design
+       notes 4.5).
    * - DR8
      - Nominal VBE and α did not match the kit, and α = 18 leaves about
        1.0 °C of curvature.

@@ -40,34 +40,48 @@ The table below gives the state of every locked row. The ΔVBE core is drawn
 the other blocks are schematics. Rows without a figure are on the pending
 list, `signoff/pending`, with their reasons.
 
-The figures come from `signoff run signoff/sauts.toml` on a clean clone of
-commit ac1ee56 (the CI script), which ended SIGNOFF OPEN with every failure on
-the pending list. The CI run took 104 minutes on 8 cores, 100 of them in the
-sign-off, most of that in the five conversions side by side.
+The figures come from `.ci/run` on a clean clone of commit 9b2c23f, which ran
+`signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on
+`signoff/sauts.toml` in 98 minutes on 8 cores. The macro's run ended SIGNOFF
+FAIL, because amp_offset failed on the first samples drawn with the extracted
+core and was not yet on the pending list. It is now, with its figures, and
+every other failure of that run was on the list.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
 | curvature | ±0.4 °C | 0.029 °C peak after the trim at 25 °C (code 32) | tt |
-| amp_offset | ±30 µV, 3σ | −18.7 to +11.2 µV (mean ± 3σ of 20 fixed-seed samples) | tt |
+| amp_offset | ±30 µV, 3σ | −44.8 to +31.3 µV (mean ± 3σ of 20 fixed-seed samples), two samples at −31.9 and −51.6 µV (design notes 4.5) | pending |
 | supply_sensitivity | 0.5 °C/V | 0.088 °C/V | tt |
-| test_leakage | 0.05% | 0.0137% (68.5 pA from a pin at VDDA) | fast_hot |
-| stability | ≥ 45° | 48.7° least, of 24 loop figures at 3 corners (the vcm buffer at slow_cold) | tt, slow_cold, fast_hot |
+| test_leakage | 0.05% | 0.0137% | fast_hot |
+| stability | ≥ 45° | 48.7° least (the vcm buffer at slow_cold) | tt, slow_cold, fast_hot |
 | startup | 100 µs | 0 µs for 1 µs and 1 ms ramps (bias_ref is up before VDDA reaches 95%) | tt, slow_cold, fast_hot |
-| bitstream | ±0.0005 | −0.00070 at tt, −0.00071 at slow_cold, −0.00105 at fast_hot (section 4) | pending |
-| reading | ±1.0 °C at 25 °C | −0.51 °C (TEMP 24.492 °C, trim code 32) | tt |
+| bitstream | ±0.0005 | −0.00076 at tt, −0.00077 at slow_cold, −0.00105 at fast_hot (section 4) | pending |
+| reading | ±1.0 °C at 25 °C | −0.55 °C (TEMP 24.445 °C, trim code 32) | tt |
+| reading_ends | ±1.0 °C | −0.55 °C at −40 °C, −0.93 °C at 125 °C | tt |
 | supply_current | 80 µA | 44.9 µA | tt |
-| reading_ends | see the limits file | none: the tt conversions at −40 and 125 °C stopped part way | pending |
 | model_agreement, trim_error and the stretch rows | see the limits file | none yet | pending: the model is not built |
 | logic_reset | 0 | 0 unknown outputs, RTL and gate netlist | no corner |
 | logic_bench, setup_slack, hold_slack, route_violations | see the limits file | none yet | pending: the testbench is not yet around the model, and the flow script is not built |
 
 The project adds rows of its own for the whole-macro start-up with VDDD
 absent, for the safe state of `level_up` (3.2e-7 V at worst, at fast_hot,
-against 0.3 V), for the comparator (a longest decision of 1.96 ns against
+against 0.3 V), for the comparator (a longest decision of 2.05 ns against
 5 ns and no wrong decision at ±1 mV, at tt, slow_cold and fast_hot) and for
-the test mode. The whole-macro start-up has no figure
-yet, and the test mode reads Q_CAL's temperature +0.28 to +2.06 °C off across
-the corners against a bound of ±0.5 °C. Both are on the pending list.
+the test mode. The whole-macro start-up still stops on the solver and has no
+figure. The test mode reads Q_CAL's temperature −0.47 to −0.64 °C off across
+the corners against a bound of ±0.5 °C, because the collector-base switch's
+resistance rises with current (design notes 4.1). Both are on the pending
+list.
+
+Two records outside CI hold the corners and the mismatch. Each block's
+shortest bench was run at four crossed corners (`doc/results/crossed_corners.rst`):
+the comparator bench's step is now 50 ns after one wrong decision at ff with
+wcs passives, and the test mode and the whole-macro start-up failed as at the
+locked corners. `make mismatch` trims 20 fixed-seed mismatch samples of the
+front end at 25 °C and reads −0.33 to +0.18 °C at −40 °C and −0.51 to
++0.66 °C at 125 °C (mean ± 3σ, extracted core, schematics elsewhere;
+`doc/results/mismatch.rst`). Its trim codes run from 16 to 61, so the 6-bit
+range does not cover 3σ of mismatch with the corners (design notes 4.7).
 
 The reading scale in `rtl/sauts_pkg.sv` is A = 748.396 K and B = −278.818 °C,
 from a least-squares line through the DC ratio at tt, trim code 32, −40 to
@@ -94,7 +108,8 @@ bench that holds the core reads its extracted netlist (`make test` runs it).
 
 Other targets: `make BENCH CORNER=tt` runs one bench at one corner (BENCH is
 one of system, curvature, supply, offset, leakage, stability, startup,
-startup_macro, test_mode, level_shift and comparator), `make gates` writes the gate
+startup_macro, test_mode, level_shift and comparator), `make mismatch` runs
+the front-end mismatch study (about 65 minutes on two threads), `make gates` writes the gate
 netlist to `build/logic/`, `make layout-plot` redraws the layout plot, `make
 signoff` runs the sign-off of the drawn core and then of the macro, and `make
 alpha-study` records the residual curvature at α = 47/3, 48/3 and 49/3 in
@@ -135,32 +150,33 @@ aids:
   gives a source's corner, and without the brackets every bridge edge into the
   macro stopped the solver (design notes 1.4).
 
-sauts_analog has 713 kit devices. The solver options (gear, reltol 1e-3,
+sauts_analog has 722 kit devices. The solver options (gear, reltol 1e-3,
 2 µs maximum step) were chosen on two-clock trials: an edge time then costs
 about 50 accepted time points, and trap, though faster, rings in the static
 states of the DC ratio (design notes 1.5).
 
 The table below gives the system runs of the clean-clone sign-off of
-ac1ee56, five side by side with the rest of the sign-off on 8 cores. The same
-five runs of the same circuits outside the sign-off (design notes 1.10) gave
-the same figures and stopped at the same instants.
+9b2c23f, five side by side with the rest of the sign-off on 8 cores. The same
+five runs outside the sign-off (design notes 1.13) gave the same figures to
+the time point.
 
 | Run | Result | Accepted, rejected time points | CPU time |
 |---|---|---|---|
-| tt | whole conversion: TEMP 24.492 °C (−0.51 °C), bitstream mean 0.4052810 against a DC ratio of 0.4059854 (−0.00070), 44.9 µA, integrator 1 from 0.46 to 2.15 V, integrator 2 from 0.72 to 1.78 V | 119,085, 19,547 | 4626 s |
-| slow_cold | whole conversion: TEMP −41.41 °C (−1.41 °C), bitstream mean −0.00071 from the DC ratio of 0.3179353, 31.9 µA | 115,507, 17,866 | 4457 s |
-| fast_hot | whole conversion: TEMP 125.70 °C (+0.70 °C), bitstream mean −0.00105 from the DC ratio of 0.5415705, 66.0 µA, integrator 1 from 0.40 to 2.44 V | 124,910, 21,305 | 4793 s |
-| tt at −40 °C | stopped at 11.63 ms, 35 ns after a strobe rise | | |
-| tt at 125 °C | stopped at 2.44 ms, 5 ns after a strobe rise | | |
+| tt | TEMP 24.445 °C (−0.55 °C), bitstream mean 0.4052204 against a DC ratio of 0.4059854 (−0.00076), 44.9 µA, integrator 1 from 0.52 to 2.15 V, integrator 2 from 0.73 to 1.79 V | 119,409, 21,481 | 4357 s |
+| tt at −40 °C | TEMP −40.547 °C (−0.55 °C), bitstream −0.00069 from the DC ratio of 0.3190675, 35.6 µA | 119,550, 20,365 | 4309 s |
+| tt at 125 °C | TEMP 124.070 °C (−0.93 °C), bitstream −0.00123 from the DC ratio of 0.5395653, 58.9 µA | 119,907, 18,636 | 4337 s |
+| slow_cold | TEMP −41.453 °C (−1.45 °C, of which −0.88 °C is the DC ratio's own reading error at this corner), bitstream −0.00077 from the DC ratio of 0.3179353, 31.9 µA | 116,072, 17,655 | 4229 s |
+| fast_hot | TEMP 125.703 °C (+0.70 °C, with +1.49 °C from the DC ratio's own reading error), bitstream −0.00105 from the DC ratio of 0.5415704, 66.0 µA, integrator 1 from 0.44 to 2.44 V | 126,669, 22,097 | 4602 s |
 
-Each stop is "Timestep too small" on bias_ref's QA at a fast event of the
-comparator's strobe. Two findings of these runs changed the circuit: C2's
-sampling kicked integrator 1's input by up to 0.8 V, which raised I_PTAT by
-0.7% over the clocks and put the bitstream 0.0013 high (design notes 1.8),
-and the old latch took 35 ns to decide, when most conversions stopped (design
-notes 1.9). The bitstream row is still missed, now on the low side, by
-0.0002 at tt and slow_cold and 0.0006 at fast_hot. One conversion takes 75 to
-80 minutes of CPU under that load, over the 60 minutes that the plan allows.
+Every conversion runs whole since the comparator's inner nodes and level_up's
+x and xb got their wire loads (design notes 1.11). Earlier runs stopped on
+"Timestep too small" within a few ns of a strobe rise. The bitstream row is
+missed on the low side at every corner. Its cause is a charge loss of I_PTAT
+each time the steering sends it into integrator 1, whose input moves 56 mV
+with the steering (design notes 1.12). A trial with four times the OTA bias
+gave −0.00046 at tt, which is not yet in the circuits. One conversion takes
+70 to 75 minutes of CPU under that load, over the 60 minutes that the plan
+allows.
 
 ## 5. Drawn core
 
@@ -179,8 +195,8 @@ at each end. The core is 195 µm by 332 µm (64,781 µm²).
 self-heating, so the simulation netlist adds `selft=0` to each, as in the
 schematic (design notes 5.1). `signoff/core.toml` holds the core alone. The
 table below gives its rows from `signoff run signoff/core.toml` on the
-extracted core, which ended SIGNOFF PASS with zero DRC errors and an LVS
-match, before the commit that drew the core.
+extracted core in the clean-clone CI run of 9b2c23f, which ended SIGNOFF PASS
+with zero DRC errors, an LVS match and its planted fault caught.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
