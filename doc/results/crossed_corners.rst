@@ -305,9 +305,10 @@ bench's maximum step is 0.5 µs.
 A copy of the bench with a 50 ns maximum step decided all four strobes right
 at every crossing and locked corner, as the table below shows. The same step
 also carries the bench through tt at −40 °C, where the 0.5 µs step stops with
-"Timestep too small" on bias_ref's QA at the second strobe. The proposed mend
-is that maximum step in ``benches/comparator.sp``. The circuit needs no
-change. Both failures come back with these commands:
+"Timestep too small" on bias_ref's QA at the second strobe. The bench has
+held its step to 50 ns since commit 9b2c23f, and the circuit needed no
+change. With the step of 0.5 µs, both failures come back with these
+commands:
 
 ::
 
