@@ -666,12 +666,16 @@ samples again, because the core's devices are now those of the layout (the
 sinks in halves and the dummies). The row then fails: −44.8 to +31.3 µV as
 mean and 3σ. Eighteen samples lie within −9.2 to +0.9 µV, and samples 1 and
 20 read −31.9 and −51.6 µV, so the spread comes from two samples and not
-from a shift of all of them. The mismatch runs of the front end (4.7) show
-chop_amp's raw offset moving I_PTAT by up to ±55% between the ϕH halves of a
-static state, so a residual that grows faster than the raw offset in a few
-samples is the first suspect. The two samples have not been analysed yet,
-and the row is on the pending list. No attempt at the design target of
-10 µV was made in this round.
+from a shift of all of them. Samples 20 and 12 of the offset bench were rerun from the sign-off's own
+decks with e1 − e2 saved. The loop holds e1 − e2 at the amplifier's offset
+as the ϕL chopper leaves it: about ±1.6 mV in sample 12 (residual +0.06 µV)
+and about ±15.8 mV in sample 20 (residual −51.6 µV). The residual grows
+faster than the raw offset, and a raw offset of 16 mV is far out for the
+input stage. The mismatch runs of the front end (4.7) agree: chop_amp's raw
+offset moves I_PTAT by up to ±55% between the ϕH halves of a static state.
+The first fix to try is a smaller raw offset in chop_amp's first stage
+(larger input pair and loads), then the design target of 10 µV. No circuit
+change was made in this round, and the row is on the pending list.
 
 4.6 Smaller items
 -----------------
