@@ -168,7 +168,7 @@ test marked *planned* has not been run yet.
        and device count at every corner, recorded in the README. A whole
        conversion takes 116,000 to 127,000 accepted time points and 70 to
        80 minutes of CPU with five or more side by side, over the plan's 60
-       (design notes 1.10 and 1.13), and the CI run 104 minutes: still
+       (design notes 1.10 and 1.13), and the CI run of 9b2c23f 98 minutes: still
        open.
    * - DR14
      - The plan's phase sequence put ϕ2 and ϕ2d on one edge in one sentence
