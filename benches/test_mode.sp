@@ -61,19 +61,27 @@ let l2 = ln(i2/i1)
 let l3 = ln(i3/i1)
 let b = ((v2-v1)*(i3-i1) - (v3-v1)*(i2-i1)) / (l2*(i3-i1) - l3*(i2-i1))
 let rs = ((v2-v1) - b*l2) / (i2-i1)
-let quad_a = 1.018*1.5e-4
-let quad_b = 1.018*(1 - 1.5e-4*300.15)
-let quad_c = b/8.617333e-5
+* card values: nf, tnf, tnom, PE, ME, VER, and k/q
+let nf = 1.018
+let tnf = 1.5e-4
+let tnom = 300.15
+let pe = 0.92
+let me = 0.12
+let ver = 5.3
+let kq = 8.617333e-5
+let quad_a = nf*tnf
+let quad_b = nf*(1 - tnf*tnom)
+let quad_c = b/kq
 let tk = (sqrt(quad_b*quad_b + 4*quad_a*quad_c) - quad_b)/(2*quad_a)
 
-* reverse Early effect of the card (PE, ME, VER) at the 3 uA junction voltage
+* reverse Early effect of the card at the 3 uA junction voltage
 let vj = v2 - rs*i2
-let grade = (1 - vj/0.92)^(-0.12)
-let q1 = 1 + 0.92/0.88*(1 - (1 - vj/0.92)^0.88)/5.3
+let grade = (1 - vj/pe)^(-me)
+let q1 = 1 + pe/(1 - me)*(1 - (1 - vj/pe)^(1 - me))/ver
 let pass = 0
 while pass < 6
-  let nvt = 1.018*(1 + 1.5e-4*(tk - 300.15))*8.617333e-5*tk
-  let quad_c = b*(1 - nvt*grade/(5.3*q1))/8.617333e-5
+  let nvt = nf*(1 + tnf*(tk - tnom))*kq*tk
+  let quad_c = b*(1 - nvt*grade/(ver*q1))/kq
   let tk = (sqrt(quad_b*quad_b + 4*quad_a*quad_c) - quad_b)/(2*quad_a)
   let pass = pass + 1
 end

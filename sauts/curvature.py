@@ -11,6 +11,10 @@ TRIM_TEMPERATURE = 25.0
 TEMPERATURES = (-40.0, -20.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0)
 
 
+def figure_name(temperature, kind=""):
+    return f"{kind}error_at_{'m' if temperature < 0 else ''}{abs(temperature):g}_c"
+
+
 def reading(header, netlist, folder, code, temperature, scale):
     mu, _ = frontend.ratio(header, netlist, folder, code, temperature, name=f"dc_code{code}_{temperature:g}")
     return measure.celsius(mu, scale["gain"], scale["offset"])
@@ -27,7 +31,7 @@ def main():
     for temperature in TEMPERATURES:
         value = at_trim if temperature == TRIM_TEMPERATURE else reading(header, netlist, folder, code, temperature, scale)
         errors.append(value - temperature)
-        print(f"error_at_{'m' if temperature < 0 else ''}{abs(temperature):g}_c = {value - temperature:.4f}")
+        print(f"{figure_name(temperature)} = {value - temperature:.4f}")
 
     print(f"trim_code = {code}")
     print(f"trim_residual_c = {at_trim - TRIM_TEMPERATURE:.4f}")

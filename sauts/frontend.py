@@ -99,3 +99,18 @@ def run(header, netlist, folder, trim_code, temperature=None, supply=None, name=
 def ratio(header, netlist, folder, trim_code, temperature=None, supply=None, name="dc_ratio", options=OPTIONS):
     mu, states, _ = run(header, netlist, folder, trim_code, temperature, supply, name, options)
     return mu, states
+
+
+def chopped_ratio(states):
+    """DC ratio with each phh pair's currents averaged first, then the mean over DEM and phl states."""
+    # One modulator clock integrates both phh halves, so the chopped offset
+    # cancels in the currents and never enters a ratio of its own.
+    states = list(states)
+    if len(states) != len(STATES):
+        raise measure.MeasureError(f"{len(states)} states, not the {len(STATES)} of a conversion")
+    pairs = {}
+    for (_, dem), (ptat, ctat) in zip(STATES, states):
+        measure.current_ratio(ptat, ctat)
+        pairs.setdefault(dem, []).append((ptat, ctat))
+    return measure.dc_ratio([(sum(ptat for ptat, _ in pair) / len(pair), sum(ctat for _, ctat in pair) / len(pair))
+                             for pair in pairs.values()])

@@ -15,38 +15,19 @@ TEMPERATURES = (-40.0, 25.0, 125.0)
 PROBES = (16, 48)
 
 
-def figure_name(temperature, kind=""):
-    return f"{kind}error_at_{'m' if temperature < 0 else ''}{abs(temperature):g}_c"
-
-
 # chopped readings first, then the static ones of the curvature bench
-COLUMNS = [(figure_name(temperature, kind), f"{temperature:g} C") for kind in ("", "static_") for temperature in TEMPERATURES]
+COLUMNS = [(curvature.figure_name(temperature, kind), f"{temperature:g} C") for kind in ("", "static_") for temperature in TEMPERATURES]
 FIGURES = ["trim_code"] + [name for name, _ in COLUMNS]
 
 
 # ----------------------------------------------------------------------------
-# Ratio
+# Readings
 # ----------------------------------------------------------------------------
-
-def chopped_ratio(states):
-    """DC ratio with each phh pair's currents averaged first, then the mean over DEM and phl states."""
-    # One modulator clock integrates both phh halves, so the chopped offset
-    # cancels in the currents and never enters a ratio of its own.
-    states = list(states)
-    if len(states) != len(frontend.STATES):
-        raise measure.MeasureError(f"{len(states)} states, not the {len(frontend.STATES)} of a conversion")
-    pairs = {}
-    for (_, dem), (ptat, ctat) in zip(frontend.STATES, states):
-        measure.current_ratio(ptat, ctat)
-        pairs.setdefault(dem, []).append((ptat, ctat))
-    return measure.dc_ratio([(sum(ptat for ptat, _ in pair) / len(pair), sum(ctat for _, ctat in pair) / len(pair))
-                             for pair in pairs.values()])
-
 
 def readings(header, netlist, folder, code, temperature, scale):
     """Chopped and static readings in C of one front-end run."""
     mu, states = frontend.ratio(header, netlist, folder, code, temperature, name=f"dc_code{code}_{temperature:g}")
-    return tuple(measure.celsius(value, scale["gain"], scale["offset"]) for value in (chopped_ratio(states), mu))
+    return tuple(measure.celsius(value, scale["gain"], scale["offset"]) for value in (frontend.chopped_ratio(states), mu))
 
 
 # ----------------------------------------------------------------------------
@@ -110,8 +91,8 @@ def main():
     for temperature in TEMPERATURES:
         chopped, static = reading(code, temperature)
         errors.append(chopped - temperature)
-        print(f"{figure_name(temperature)} = {chopped - temperature:.4f}")
-        print(f"{figure_name(temperature, 'static_')} = {static - temperature:.4f}")
+        print(f"{curvature.figure_name(temperature)} = {chopped - temperature:.4f}")
+        print(f"{curvature.figure_name(temperature, 'static_')} = {static - temperature:.4f}")
 
     print(f"trim_code = {code}")
     print(f"trim_runs = {runs}")
@@ -182,7 +163,7 @@ def summary(folder):
         shape = ">8.4f" if label == "sigma" else ">+8.4f"
         lines.append(f"{label:>12}  " + "  ".join(f"{column[row]:{shape}}" for column in columns))
     chopped = columns[:len(TEMPERATURES)]
-    peak = max(abs(found[figure_name(temperature)]) for found in good.values() for temperature in TEMPERATURES)
+    peak = max(abs(found[curvature.figure_name(temperature)]) for found in good.values() for temperature in TEMPERATURES)
     lines += ["", f"samples = {len(samples)}", f"failed = {len(samples) - len(good)}",
               f"error_peak_c = {peak:.4f}",
               f"error_3sigma_peak_c = {max(max(abs(column[2]), abs(column[3])) for column in chopped):.4f}"]

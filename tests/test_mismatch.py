@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from sauts import measure, mismatch
+from sauts import frontend, measure, mismatch
 
 
 def counted(reading):
@@ -27,26 +27,26 @@ def test_chopped_offset_cancels_in_the_currents():
     # I_PTAT 1.5 and 0.5 in the two phh halves against I_CTAT 1: the pair reads
     # 0.5, while the mean of the two state ratios is (0.6 + 1/3) / 2
     states = [(1.5, 1.0), (0.5, 1.0)] * 4
-    assert mismatch.chopped_ratio(states) == pytest.approx(0.5, rel=1e-12)
+    assert frontend.chopped_ratio(states) == pytest.approx(0.5, rel=1e-12)
     assert measure.dc_ratio(states) == pytest.approx(7 / 15, rel=1e-12)
 
 
 def test_dem_states_stay_a_mean_of_ratios():
     # I_PTAT 1 to 4 over the DEM index, equal in both halves, I_CTAT 1
     states = [(float(dem + 1), 1.0) for dem in range(4) for _ in range(2)]
-    assert mismatch.chopped_ratio(states) == pytest.approx((1 / 2 + 2 / 3 + 3 / 4 + 4 / 5) / 4, rel=1e-12)
+    assert frontend.chopped_ratio(states) == pytest.approx((1 / 2 + 2 / 3 + 3 / 4 + 4 / 5) / 4, rel=1e-12)
 
 
 def test_pairs_follow_the_state_order():
     # only an offset that flips with phh inside one DEM index cancels
     states = [(1.5, 1.0), (1.5, 1.0), (0.5, 1.0), (0.5, 1.0)] * 2
-    assert mismatch.chopped_ratio(states) == pytest.approx(7 / 15, rel=1e-12)
+    assert frontend.chopped_ratio(states) == pytest.approx(7 / 15, rel=1e-12)
 
 
 @pytest.mark.parametrize("states", [[(1.0, 1.0)] * 7, [(1.0, 1.0)] * 7 + [(-0.1, 1.0)], [(1.0, 1.0)] * 7 + [(math.nan, 1.0)]])
 def test_wrong_states_fail(states):
     with pytest.raises(measure.MeasureError):
-        mismatch.chopped_ratio(states)
+        frontend.chopped_ratio(states)
 
 
 # ----------------------------------------------------------------------------

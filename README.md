@@ -37,8 +37,9 @@ SystemVerilog in `rtl/`.
 
 The table below gives the state of every locked row. The ΔVBE core is drawn
 (section 5), and every bench that holds it simulates its extracted netlist;
-the other blocks are schematics. Rows without a figure are on the pending
-list, `signoff/pending`, with their reasons.
+the other blocks are schematics. The netlist column says which a figure
+comes from. No figure comes from the model, which is not built. Rows without
+a figure are on the pending list, `signoff/pending`, with their reasons.
 
 The figures come from `.ci/run` on a clean clone of commit 9b2c23f, which ran
 `signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on
@@ -47,47 +48,49 @@ FAIL, because amp_offset failed on the first samples drawn with the extracted
 core and was not yet on the pending list. It is now, with its figures, and
 every other failure of that run was on the list.
 
-| Row | Limit | Figure | Corners |
-|---|---|---|---|
-| curvature | ±0.4 °C | 0.029 °C peak after the trim at 25 °C (code 32) | tt |
-| amp_offset | ±30 µV, 3σ | −44.8 to +31.3 µV (mean ± 3σ of 20 fixed-seed samples), two samples at −31.9 and −51.6 µV (design notes 4.5) | pending |
-| supply_sensitivity | 0.5 °C/V | 0.088 °C/V | tt |
-| test_leakage | 0.05% | 0.0137% | fast_hot |
-| stability | ≥ 45° | 48.7° least (the vcm buffer at slow_cold) | tt, slow_cold, fast_hot |
-| startup | 100 µs | 0 µs for 1 µs and 1 ms ramps (bias_ref is up before VDDA reaches 95%) | tt, slow_cold, fast_hot |
-| bitstream | ±0.0005 | −0.00076 at tt, −0.00077 at slow_cold, −0.00105 at fast_hot (section 4) | pending |
-| reading | ±1.0 °C at 25 °C | −0.55 °C (TEMP 24.445 °C, trim code 32) | tt |
-| reading_ends | ±1.0 °C | −0.55 °C at −40 °C, −0.93 °C at 125 °C | tt |
-| supply_current | 80 µA | 44.9 µA | tt |
-| model_agreement, trim_error and the stretch rows | see the limits file | none yet | pending: the model is not built |
-| logic_reset | 0 | 0 unknown outputs, RTL and gate netlist | no corner |
-| logic_bench, setup_slack, hold_slack, route_violations | see the limits file | none yet | pending: the testbench is not yet around the model, and the flow script is not built |
+| Row | Limit | Figure | Corners | Netlist |
+|---|---|---|---|---|
+| curvature | ±0.4 °C | 0.029 °C peak after the trim at 25 °C (code 32) | tt | extracted core, schematics elsewhere |
+| amp_offset | ±30 µV, 3σ | −44.8 to +31.3 µV (mean ± 3σ of 20 fixed-seed samples), two samples at −31.9 and −51.6 µV (design notes 4.5) | pending | extracted core, schematics elsewhere |
+| supply_sensitivity | 0.5 °C/V | 0.088 °C/V | tt | extracted core, schematics elsewhere |
+| test_leakage | 0.05% | 0.0137% | fast_hot | schematics |
+| stability | ≥ 45° | 48.7° least (the vcm buffer at slow_cold) | tt, slow_cold, fast_hot | extracted core, schematics elsewhere |
+| startup | 100 µs | 0 µs for 1 µs and 1 ms ramps (bias_ref is up before VDDA reaches 95%) | tt, slow_cold, fast_hot | schematics |
+| bitstream | ±0.0005 | −0.00076 at tt, −0.00077 at slow_cold, −0.00105 at fast_hot (section 4) | pending | extracted core, schematics elsewhere |
+| reading | ±1.0 °C at 25 °C | −0.55 °C (TEMP 24.445 °C, trim code 32) | tt | extracted core, schematics elsewhere |
+| reading_ends | ±1.0 °C | −0.55 °C at −40 °C, −0.93 °C at 125 °C | tt | extracted core, schematics elsewhere |
+| supply_current | 80 µA | 44.9 µA | tt | extracted core, schematics elsewhere |
+| model_agreement, trim_error and the stretch rows | see the limits file | none yet | pending: the model is not built | none |
+| logic_reset | 0 | 0 unknown outputs, RTL and gate netlist | no corner | RTL and gate netlist |
+| logic_bench, setup_slack, hold_slack, route_violations | see the limits file | none yet | pending: the testbench is not yet around the model, and the flow script is not built | none |
 
 The project adds rows of its own for the whole-macro start-up with VDDD
 absent, for the safe state of `level_up` (3.2e-7 V at worst, at fast_hot,
 against 0.3 V), for the comparator (a longest decision of 2.05 ns against
 5 ns and no wrong decision at ±1 mV, at tt, slow_cold and fast_hot) and for
-the test mode. The whole-macro start-up still stops on the solver and has no
+the test mode, all from the same CI run on schematics. The whole-macro start-up still stops on the solver and has no
 figure. The test mode reads Q_CAL's temperature −0.47 to −0.64 °C off across
 the corners against a bound of ±0.5 °C, because the collector-base switch's
 resistance rises with current (design notes 4.1). Both are on the pending
 list.
 
 Two records outside CI hold the corners and the mismatch. Each block's
-shortest bench was run at four crossed corners (`doc/results/crossed_corners.rst`):
+shortest bench was run at four crossed corners on the schematics of commit
+5ebe707 (`doc/results/crossed_corners.rst`):
 the comparator bench's step is now 50 ns after one wrong decision at ff with
 wcs passives, and the test mode and the whole-macro start-up failed as at the
 locked corners. `make mismatch` trims 20 fixed-seed mismatch samples of the
 front end at 25 °C and reads −0.33 to +0.18 °C at −40 °C and −0.51 to
-+0.66 °C at 125 °C (mean ± 3σ, extracted core, schematics elsewhere;
-`doc/results/mismatch.rst`). Its trim codes run from 16 to 61, so the 6-bit
++0.66 °C at 125 °C (mean ± 3σ, extracted core of commit 0baa68f, schematics
+elsewhere; `doc/results/mismatch.rst`). Its trim codes run from 16 to 61, so the 6-bit
 range does not cover 3σ of mismatch with the corners (design notes 4.7).
 
 The reading scale in `rtl/sauts_pkg.sv` is A = 748.396 K and B = −278.818 °C,
 from a least-squares line through the DC ratio at tt, trim code 32, −40 to
-125 °C (`python3 -m sauts.scale`), whose residual is within ±0.03 °C. α is
+125 °C (`python3 -m sauts.scale` on the schematics of commit de6f9c9), whose
+residual is within ±0.03 °C. α is
 47/3 because `make alpha-study` left the least curvature there of 47/3, 48/3
-and 49/3 (`doc/results/alpha_study.txt`).
+and 49/3 (`doc/results/alpha_study.txt`, schematics of commit de6f9c9).
 
 ## 3. Use
 
@@ -156,7 +159,8 @@ about 50 accepted time points, and trap, though faster, rings in the static
 states of the DC ratio (design notes 1.5).
 
 The table below gives the system runs of the clean-clone sign-off of
-9b2c23f, five side by side with the rest of the sign-off on 8 cores. The same
+9b2c23f (extracted core, schematics elsewhere), five side by side with the
+rest of the sign-off on 8 cores. The same
 five runs outside the sign-off (design notes 1.13) gave the same figures to
 the time point.
 
@@ -173,8 +177,9 @@ x and xb got their wire loads (design notes 1.11). Earlier runs stopped on
 "Timestep too small" within a few ns of a strobe rise. The bitstream row is
 missed on the low side at every corner. Its cause is a charge loss of I_PTAT
 each time the steering sends it into integrator 1, whose input moves 56 mV
-with the steering (design notes 1.12). A trial with four times the OTA bias
-gave −0.00046 at tt, which is not yet in the circuits. One conversion takes
+with the steering (design notes 1.12). A whole tt conversion outside CI with four times the OTA bias
+(extracted core, design notes 1.12) gave −0.00046, and that change is not yet
+in the circuits. One conversion takes
 70 to 75 minutes of CPU under that load, over the 60 minutes that the plan
 allows.
 
@@ -198,8 +203,8 @@ table below gives its rows from `signoff run signoff/core.toml` on the
 extracted core in the clean-clone CI run of 9b2c23f, which ended SIGNOFF PASS
 with zero DRC errors, an LVS match and its planted fault caught.
 
-| Row | Limit | Figure | Corners |
-|---|---|---|---|
+| Row | Limit | Figure | Corners | Netlist |
+|---|---|---|---|---|
 | dvbe (ΔVBE of one unit against three, above kT/q·ln 3) | 0 to 5% | 2.4% at tt, 1.3% at slow_cold, 4.1% at fast_hot (design notes 5.2) | tt, slow_cold, fast_hot |
 | alpha_mismatch (σ/mean of R2/R1, 20 fixed-seed samples) | 0.035% | 0.029% | tt |
 
