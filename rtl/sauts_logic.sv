@@ -47,20 +47,33 @@ module sauts_logic (
   output logic        bs
 );
 
+  import sauts_pkg::*;
+
   logic       clock_start;
   logic [7:0] clock_index;
   logic       finished;
   logic       started;
 
+  // Reset synchroniser. RST_N clears every flip-flop at once, and its release
+  // reaches the logic just after a CLK edge, so none leaves reset near one.
+  logic [RESET_STAGES-1:0] reset_stages;
+  logic                    reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_stages <= '0;
+    else        reset_stages <= {reset_stages[RESET_STAGES-2:0], 1'b1};
+
+  assign reset_n = reset_stages[RESET_STAGES-1];
+
   sauts_sequencer sequencer (
-    .clk, .rst_n, .start, .bs_in, .trim_in, .test_in,
+    .clk, .rst_n(reset_n), .start, .bs_in, .trim_in, .test_in,
     .ph1, .ph1d, .ph2, .ph2d, .strobe, .phh, .phl, .usel,
     .run, .stp, .stn, .ffp, .ffn, .trim, .test,
     .clock_start, .steer_bit(bs), .clock_index, .finished, .started
   );
 
   sauts_decimator decimator (
-    .clk, .rst_n, .clock_start, .steer_bit(bs), .clock_index, .finished,
+    .clk, .rst_n(reset_n), .clock_start, .steer_bit(bs), .clock_index, .finished,
     .temp, .done, .start_accepted(started)
   );
 

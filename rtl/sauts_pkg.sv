@@ -10,17 +10,19 @@ package sauts_pkg;
   localparam int unsigned CONV_CLOCKS  = 256;
   localparam int unsigned HALF_CLOCKS  = CONV_CLOCKS / 2;
 
-  // Phase edges within one modulator clock, never two on one CLK edge
-  localparam int unsigned PH1D_RISE   = 0;
-  localparam int unsigned PH1_RISE    = 1;
+  // Flip-flops that release RST_N; tick 0 is the third CLK edge after it rises
+  localparam int unsigned RESET_STAGES = 2;
+
+  // Phase edges within one modulator clock, six edge times. The phases of a
+  // group rise together, and one CLK cycle with both groups low separates the
+  // fall of a delayed phase from the rise of the other group.
+  localparam int unsigned PH1_RISE    = 0;
   localparam int unsigned PH1_FALL    = 30;
   localparam int unsigned PH1D_FALL   = 31;
-  localparam int unsigned PH2D_RISE   = 32;
-  localparam int unsigned PH2_RISE    = 33;
+  localparam int unsigned PH2_RISE    = 32;
   localparam int unsigned PH2_FALL    = 62;
   localparam int unsigned PH2D_FALL   = 63;
-  localparam int unsigned PHH_FALL    = 32;
-  localparam int unsigned STROBE_RISE = 60;
+  localparam int unsigned STROBE_RISE = 62;
   localparam int unsigned STROBE_FALL = 63;
 
   // Chopping and DEM periods in modulator clocks

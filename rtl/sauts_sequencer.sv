@@ -42,22 +42,30 @@ module sauts_sequencer
   logic [8:0]  clocks;
   logic [6:0]  chop_count;
   logic        start_pending;
-  logic [1:0]  bs_sync;
+  logic        bs_taken;
   logic        decision;
+  logic [5:0]  trim_taken;
 
-  wire boundary = (tick == TICKS - 1);
-  wire bs_synced = bs_sync[1];
+  logic [5:0]  next_tick;
+  logic        boundary;
+  logic        accepted;
+
+  assign next_tick = tick + 6'd1;
+  assign boundary  = tick == TICKS - 1;
+  assign accepted  = start && state == IDLE && !start_pending;
 
   // Free-running tick within the modulator clock. It leaves reset on the last
-  // tick, so the first edge after reset raises ph1d alone.
+  // tick, so the first edge after reset is tick 0.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) tick <= 6'(TICKS - 1);
-    else        tick <= tick + 6'd1;
+    else        tick <= next_tick;
 
-  // Comparator decision, synchronised then taken at the boundary
+  // Comparator decision. One flip-flop takes bs_in on the edge that ends the
+  // strobe: the comparator has decided within a few ns of the strobe's rise a
+  // CLK cycle earlier, so this is a timed path, not an asynchronous crossing.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) bs_sync <= '0;
-    else        bs_sync <= {bs_sync[0], bs_in};
+    if (!rst_n)                        bs_taken <= 1'b0;
+    else if (next_tick == STROBE_FALL) bs_taken <= bs_in;
 
   // Next state, taken only at the boundary of a modulator clock
   state_t     state_next;
@@ -65,19 +73,18 @@ module sauts_sequencer
   logic [6:0] chop_next;
   logic       decision_next;
   logic       pending_next;
-  logic       finish_next;
 
   always_comb begin
     state_next    = state;
     clocks_next   = clocks;
     chop_next     = chop_count;
     decision_next = decision;
-    pending_next  = start_pending || (start && state == IDLE);
-    finish_next   = 1'b0;
+    pending_next  = start_pending || accepted;
+    finished      = 1'b0;
 
     if (boundary) begin
       chop_next     = chop_count + 7'd1;
-      decision_next = bs_synced;
+      decision_next = bs_taken;
       case (state)
         IDLE:
           if (pending_next) begin
@@ -98,7 +105,7 @@ module sauts_sequencer
           if (clocks == CONV_CLOCKS - 1) begin
             state_next  = IDLE;
             clocks_next = '0;
-            finish_next = 1'b1;
+            finished    = 1'b1;
           end else
             clocks_next = clocks + 9'd1;
         default:
@@ -107,6 +114,10 @@ module sauts_sequencer
     end
   end
 
+  // The decimator loads TEMP and DONE on the boundary edge itself, so the pins
+  // move on tick 0 like every other output.
+  assign started = state == IDLE && state_next == RESET;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state         <= IDLE;
@@ -114,26 +125,20 @@ module sauts_sequencer
       chop_count    <= '0;
       start_pending <= 1'b0;
       decision      <= 1'b0;
-      finished      <= 1'b0;
-      started       <= 1'b0;
     end else begin
       state         <= state_next;
       clocks        <= clocks_next;
       chop_count    <= chop_next;
       start_pending <= pending_next;
       decision      <= decision_next;
-      finished      <= finish_next;
-      started       <= state == IDLE && state_next == RESET;
     end
 
   // Registered phases, so every output has one clean edge
-  logic [5:0] next_tick;
-  logic       next_phh;
-  logic       converting;
-  logic       in_phase1;
+  logic next_phh;
+  logic converting;
+  logic in_phase1;
 
-  assign next_tick  = tick + 6'd1;
-  assign next_phh   = next_tick < PHH_FALL;
+  assign next_phh   = next_tick < PH2_RISE;
   assign converting = state_next == CONVERT;
   assign in_phase1  = next_tick >= PH1_RISE && next_tick < PH1_FALL;
 
@@ -146,10 +151,10 @@ module sauts_sequencer
       strobe <= 1'b0;
       phh    <= 1'b1;
     end else begin
-      ph1    <= next_tick >= PH1_RISE && next_tick < PH1_FALL;
-      ph1d   <= next_tick >= PH1D_RISE && next_tick < PH1D_FALL;
+      ph1    <= in_phase1;
+      ph1d   <= next_tick >= PH1_RISE && next_tick < PH1D_FALL;
       ph2    <= next_tick >= PH2_RISE && next_tick < PH2_FALL;
-      ph2d   <= next_tick >= PH2D_RISE && next_tick < PH2D_FALL;
+      ph2d   <= next_tick >= PH2_RISE && next_tick < PH2D_FALL;
       strobe <= next_tick >= STROBE_RISE && next_tick < STROBE_FALL;
       phh    <= next_phh;
     end
@@ -191,16 +196,24 @@ module sauts_sequencer
     end
   end
 
-  // Configuration registers. TRIM loads with START, so no conversion sees its
-  // tap move.
+  // Configuration registers. TRIM is taken in the cycle that accepts START and
+  // reaches the ladder at the next boundary, with TEST, so the level shifters
+  // only switch on an edge tick and no conversion sees the tap move.
+  logic [5:0] trim_next;
+
+  assign trim_next = accepted ? trim_in : trim_taken;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      trim <= 6'd32;
-      test <= 1'b0;
+      trim_taken <= 6'd32;
+      trim       <= 6'd32;
+      test       <= 1'b0;
     end else begin
-      if (state == IDLE && state_next == RESET)
-        trim <= trim_in;
-      test <= test_in;
+      trim_taken <= trim_next;
+      if (started)
+        trim <= trim_next;
+      if (boundary)
+        test <= test_in;
     end
 
 endmodule

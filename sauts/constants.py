@@ -8,9 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ROOT / "rtl" / "sauts_pkg.sv"
 
-EDGES = ("PH1D_RISE", "PH1_RISE", "PH1_FALL", "PH1D_FALL", "PH2D_RISE", "PH2_RISE", "PH2_FALL", "PH2D_FALL",
-         "PHH_FALL", "STROBE_RISE", "STROBE_FALL")
-NAMES = ("A_MILLI", "B_MILLI", "TICKS", "RESET_CLOCKS", "CONV_CLOCKS") + EDGES
+EDGES = ("PH1_RISE", "PH1_FALL", "PH1D_FALL", "PH2_RISE", "PH2_FALL", "PH2D_FALL", "STROBE_RISE", "STROBE_FALL")
+NAMES = ("A_MILLI", "B_MILLI", "TICKS", "RESET_CLOCKS", "CONV_CLOCKS", "RESET_STAGES") + EDGES
 
 
 class PackageError(ValueError):
@@ -31,8 +30,11 @@ def read(path=PACKAGE):
         "ticks": found["TICKS"],
         "reset_clocks": found["RESET_CLOCKS"],
         "conversion_clocks": found["CONV_CLOCKS"],
+        # CLK edges after RST_N rises before the first tick 0
+        "reset_stages": found["RESET_STAGES"],
         # Every output of the logic moves on one of these ticks. Tick 0 is the
-        # boundary, where the steering, DEM, chopping and reading registers load.
+        # boundary, where the steering, DEM, chopping, TRIM, TEST and reading
+        # registers load.
         "edge_ticks": sorted({0} | {found[name] for name in EDGES}),
         "strobe_tick": found["STROBE_RISE"],
     }

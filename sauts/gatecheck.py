@@ -21,14 +21,16 @@ SAMPLE_NS = 10.0
 SETTLE_NS = 2.0
 
 # Stimulus. Edges count from the first rising CLK edge, and an input moves
-# INPUT_DELAY_NS after its edge, well clear of the sampling.
+# INPUT_DELAY_NS after its edge, well clear of the sampling. TEST reaches the
+# switch only at a boundary, so each pulse spans one. TRIM moves right after
+# START is taken, and the conversion must keep TRIM_CODE.
 RESET_ON_NS = 2000.0
 RESET_OFF_NS = 5000.0
 START_EDGE = 40
 INPUT_DELAY_NS = 200.0
-TEST_EDGES = ((20, 25), (9000, 9003))
+TEST_EDGES = ((20, 90), (9000, 9100))
 TRIM_CODE = 45
-TRIM_LATER = (5000, 19)
+TRIM_LATER = (START_EDGE + 1, 19)
 DONE_EXTRA_EDGES = 70
 
 INPUTS = ["rst_n", "start", "trim_in", "test_in", "bs_in"]

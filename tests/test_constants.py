@@ -65,9 +65,20 @@ def test_scale_fit_known_line():
 
 def test_edge_ticks_come_from_the_phase_table(tmp_path):
     values = constants.read()
-    assert values["edge_ticks"] == [0, 1, 30, 31, 32, 33, 60, 62, 63]
-    text = constants.PACKAGE.read_text().replace("STROBE_RISE = 60", "STROBE_RISE = 61")
+    assert values["edge_ticks"] == [0, 30, 31, 32, 62, 63]
+    assert values["strobe_tick"] == 62
+    assert values["reset_stages"] == 2
+    text = constants.PACKAGE.read_text().replace("STROBE_RISE = 62", "STROBE_RISE = 61")
+    text = text.replace("PH1D_FALL   = 31", "PH1D_FALL   = 29")
     changed = tmp_path / "sauts_pkg.sv"
     changed.write_text(text)
-    assert 61 in constants.read(changed)["edge_ticks"] and 60 not in constants.read(changed)["edge_ticks"]
-    assert values["strobe_tick"] == 60 and constants.read(changed)["strobe_tick"] == 61
+    moved = constants.read(changed)
+    assert moved["edge_ticks"] == [0, 29, 30, 32, 61, 62, 63]
+    assert moved["strobe_tick"] == 61
+
+
+def test_every_edge_name_is_in_the_package():
+    text = constants.PACKAGE.read_text()
+    for name in constants.EDGES:
+        assert f" {name} " in text
+    assert "PH1D_RISE" not in text and "PHH_FALL" not in text

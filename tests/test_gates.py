@@ -8,7 +8,7 @@ import shutil
 
 import pytest
 
-from sauts import gatecheck, gates
+from sauts import constants, gatecheck, gates
 
 TOOLS = ("yosys", "iverilog", "vvp", "ngspice")
 
@@ -53,6 +53,12 @@ def test_gates_match_rtl(result):
     assert result.edges > 16_500, "the run does not cover one conversion"
     assert not result.differences, "\n".join(result.differences)
     assert result.settle_ns < gatecheck.SETTLE_NS
+
+
+def test_outputs_move_on_edge_ticks_only(result):
+    assert set(result.ticks) <= set(constants.read()["edge_ticks"]), result.output_ticks
+    moved = set(result.output_ticks)
+    assert {"test", "trim0", "done", "bs"} <= moved and any(name.startswith("temp") for name in moved), moved
 
 
 def test_planted_change_fails(netlist, rtl_run, tmp_path):
