@@ -11,7 +11,7 @@ GATES   := $(BUILD)/logic/sauts_logic_gates.sp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE    := $(BUILD)/layout/dvbe_core
 
-BENCHES := system curvature supply offset leakage stability startup startup_macro test_mode level_shift comparator
+BENCHES := system curvature supply offset leakage stability startup startup_macro startup_macro_slow test_mode level_shift comparator ota_gain
 
 .PHONY: all setup rtl gates layout layout-plot test signoff pending conversion $(BENCHES) alpha-study mismatch clean
 

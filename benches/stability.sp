@@ -26,7 +26,7 @@ Vb0_out  vb0_out vb0 dc 0 ac 0
 
 * front end
 Xcore    vssa vb0 ibu u0 u1 u2 u3 e1 e2 b1 b2 r1 r3 r2t vbe cal_b cal_e dvbe_core
-Xdem     vssa u0 u1 u2 u3 e1 e2 b1 b2 r1 r3 usel0 usel1 usel2 usel3 usel0b usel1b
+Xdem     vdda vssa u0 u1 u2 u3 e1 e2 b1 b2 r1 r3 usel0 usel1 usel2 usel3 usel0b usel1b
 +        usel2b usel3b phh phhb dem_switch
 Vdvbe_p  ea e1 dc 0 ac 0
 Vdvbe_n  eb e2 dc 0 ac 0 180

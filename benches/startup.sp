@@ -57,7 +57,7 @@ Cws3 pg_bs 0 20f
 * the self-heating npn13G2 cards.
 
 .control
-save v(vdda_bf) v(vdda_bs) v(xbf.ne) v(xbs.ne)
+save v(vdda_bf) v(vdda_bs) v(xbf.ne) v(xbs.ne) v(xbf.s) v(xbs.s)
 tran 50n 1.2m 0 2u uic
 let last = length(time) - 1
 
@@ -77,6 +77,8 @@ if time[last] < 1.19m
   let start = 1e6
 end
 echo "start_us = $&start"
+let sense_min_v = vecmin(v(xbf.s))
+echo "sense_min_v = $&sense_min_v"
 
 let supply = v(vdda_bs)
 let core = v(xbs.ne)
@@ -93,6 +95,8 @@ if time[last] < 1.19m
   let start = 1e6
 end
 echo "start_us = $&start"
+let sense_min_v = vecmin(v(xbs.s))
+echo "sense_min_v = $&sense_min_v"
 
 .endc
 

@@ -108,6 +108,8 @@ XQS   vq   vq   vssa vssa npn13G2 Nx=1 selft=0
 * state during a 1 ms ramp at 125 C and never released the core.
 
 XMSP  s    vssa vdda vdda sg13_hv_pmos w=0.3u l=80u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* XMSP's channel charges through s on a fast ramp and pulled it to -0.41 V
+XCS   s    vdda cap_cmim w=10u l=10u
 XMSI1 sb   s    vdda vdda sg13_hv_pmos w=0.3u l=1u  ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMSI2 sb   s    vssa vssa sg13_hv_nmos w=0.3u l=1u  ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMSN  s    nd   vssa vssa sg13_hv_nmos w=1u   l=1u  ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
@@ -125,5 +127,56 @@ XMPU  pe   sb   vdda vdda sg13_hv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1
 XMD   pe   vcm_ref vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMPG1 pg   pe   vdda vdda sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
 XMPG2 pg   pe   vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* ----------------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------------
+* Local nets a few fF by length. The mirror gates pb, pc and nd run along the
+* output copies, and the outputs leave the cell as long bias lines across the
+* macro, about 0.1 fF/um.
+
+* core
+Cwx1    x1      vssa 2f
+Cwx2    x2      vssa 2f
+Cwgn    gn      vssa 5f
+Cwna    na      vssa 3f
+Cwnb    nb      vssa 3f
+Cwne    ne      vssa 5f
+Cwrb1   rb1     vssa 2f
+Cwrb2   rb2     vssa 2f
+Cwrb3   rb3     vssa 2f
+* mirror gate lines
+Cwpb    pb      vssa 10f
+Cwpc    pc      vssa 10f
+Cwnd    nd      vssa 10f
+* copies
+Cwx3    x3      vssa 1f
+Cwx4    x4      vssa 1f
+Cwx5    x5      vssa 1f
+Cwx6    x6      vssa 1f
+Cwpe    pe      vssa 2f
+* level string
+Cwrs1   rs1     vssa 2f
+Cwrs2   rs2     vssa 2f
+Cwrs3   rs3     vssa 2f
+Cwrl1   rl1     vssa 2f
+Cwrl2   rl2     vssa 2f
+Cwrl3   rl3     vssa 2f
+Cwvq    vq      vssa 2f
+* start-up
+Cws     s       vssa 2f
+Cwsb    sb      vssa 2f
+* bias lines to the other blocks
+Cwibu   ibu     vssa 40f
+Cwitrim itrim   vssa 40f
+Cwchop  ib_chop vssa 30f
+Cwvbe   ib_vbe  vssa 30f
+Cwota1  ib_ota1 vssa 30f
+Cwota2  ib_ota2 vssa 30f
+Cwcmp   ib_cmp  vssa 30f
+Cwbuf   ib_buf  vssa 20f
+Cwvcm   vcm_ref vssa 20f
+Cwvb0   vb0_ref vssa 20f
+Cwpg    pg      vssa 30f
 
 .ends bias_ref

@@ -27,19 +27,23 @@ XMCi4   inn    phlb   ga     vssa  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad
 * ----------------------------------------------------------------------------
 * Stage 1, folded cascode
 * ----------------------------------------------------------------------------
-* 1 uA tail, wide L=2u pair in weak inversion
+* 1 uA tail, pair in weak inversion
 XMPt1   ts1    ib     vdda   vdda  sg13_hv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMP1a   folda  ga     ts1    vdda  sg13_hv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMP1b   foldb  gb     ts1    vdda  sg13_hv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* 16u wide for matching, sigma 1.1 mV
+XMP1a   folda  ga     ts1    vdda  sg13_hv_pmos w=16u l=2u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
+XMP1b   foldb  gb     ts1    vdda  sg13_hv_pmos w=16u l=2u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
 * Folding sinks take their gate from the stage 2 tail. This closes the
 * common-mode loop of the stage 1 outputs without a separate CMFB amplifier.
-XMN3a   folda  t2     vssa   vssa  sg13_hv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMN3b   foldb  t2     vssa   vssa  sg13_hv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* They set most of the raw offset, so they are long and narrow: low gm
+* against the pair and 64 um2 of gate, sigma 0.8 mV at the input.
+XMN3a   folda  t2     vssa   vssa  sg13_hv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMN3b   foldb  t2     vssa   vssa  sg13_hv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 * 0.5 uA cascode branches
 XMN4a   oa     vcn    folda  vssa  sg13_hv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN4b   ob     vcn    foldb  vssa  sg13_hv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMP5a   oa     ib     vdda   vdda  sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMP5b   ob     ib     vdda   vdda  sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* long loads, sigma 0.4 mV at the input
+XMP5a   oa     ib     vdda   vdda  sg13_hv_pmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMP5b   ob     ib     vdda   vdda  sg13_hv_pmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * ----------------------------------------------------------------------------
 * Middle chopper, phh
@@ -93,13 +97,52 @@ XMCm4   ng     phl    g2b    vdda  sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad
 * ----------------------------------------------------------------------------
 * Output devices
 * ----------------------------------------------------------------------------
-* L=10u keeps the gate near 2.3 V and lowers gm*R1. Four fingers against one,
-* so the copy carries a quarter of I_PTAT.
-XMNo    out    mo     ip     vssa  sg13_hv_nmos w=2u l=10u ng=4 as=0.435p ad=0.29p ps=4.74u pd=3.16u
-XMNq    vdda   mo     ipq    vssa  sg13_hv_nmos w=0.5u l=10u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* L=10u keeps gm*R1 low. 8u wide puts XMNo near weak inversion, so its VDSAT
+* leaves room for the cascode below it. The copy has a quarter of the width.
+XMNo    out    mo     so     vssa  sg13_hv_nmos w=8u l=10u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+XMNq    vdda   mo     sq     vssa  sg13_hv_nmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* wire load
+* Common-gate PMOS, each in its own well on its source. The steering node
+* steps by tens of mV at every entry into integrator 1, and these hold the
+* sources of XMNo and XMNq still, so I_PTAT leaves through a drain.
+XMPo    ip     vcg    so     so    sg13_hv_pmos w=16u l=2u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+XMPq    ipq    vcg    sq     sq    sg13_hv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* Cascode gate, ib into rppd, 0.75 V at tt. The PTAT drop rises with
+* temperature about as fast as the steering level does while the VSG falls,
+* which keeps both output devices saturated from -40 to 125 C. ib is dVBE over
+* rppd, so the drop does not follow the resistor corner.
+XMPcg   vcg    ib     vdda   vdda  sg13_hv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XRcg1   vcg    rcg1   vssa   rppd w=0.5u l=340u
+XRcg2   rcg1   rcg2   vssa   rppd w=0.5u l=340u
+XRcg3   rcg2   rcg3   vssa   rppd w=0.5u l=340u
+XRcg4   rcg3   vssa   vssa   rppd w=0.5u l=340u
+
+* ----------------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------------
 Cwmo    mo     vssa   5f
 Cwga    ga     vssa   3f
 Cwgb    gb     vssa   3f
+Cwvbn   vbn    vssa   2f
+Cwvcn   vcn    vssa   3f
+Cwts1   ts1    vssa   3f
+Cwfa    folda  vssa   3f
+Cwfb    foldb  vssa   3f
+Cwoa    oa     vssa   2f
+Cwob    ob     vssa   2f
+Cwg2a   g2a    vssa   3f
+Cwg2b   g2b    vssa   3f
+Cwt2    t2     vssa   3f
+Cwda    da     vssa   2f
+Cwdb    db     vssa   2f
+Cwmd    md     vssa   2f
+Cwnm    nm     vssa   2f
+Cwng    ng     vssa   2f
+Cwso    so     vssa   2f
+Cwsq    sq     vssa   2f
+Cwvcg   vcg    vssa   4f
+Cwrcg1  rcg1   vssa   1f
+Cwrcg2  rcg2   vssa   1f
+Cwrcg3  rcg3   vssa   1f
 .ends chop_amp

@@ -13,4 +13,8 @@ XMP1 out  outb vdda vdda sg13_hv_pmos w=0.3u l=3u    ng=1 as=0.087p ad=0.087p ps
 * as XMP1
 XMP2 outb out  vdda vdda sg13_hv_pmos w=0.3u l=3u    ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
+* wire load
+Cwout   out     vssa 2f
+Cwoutb  outb    vssa 2f
+
 .ends level_static

@@ -11,12 +11,14 @@
 XMP0   ib    ib    vdda  vdda  sg13_hv_pmos w=4u  l=4u  as=1.16p ad=1.16p ps=8.58u  pd=8.58u
 * sink bias at the density of the sinks
 XMPB1  vbn   ib    vdda  vdda  sg13_hv_pmos w=4u  l=4u  as=1.16p ad=1.16p ps=8.58u  pd=8.58u
-XMNB1  vbn   vbn   vssa  vssa  sg13_hv_nmos w=2u  l=4u  as=0.58p ad=0.58p ps=4.58u  pd=4.58u
+XMNB1  vbn   vbn   vssa  vssa  sg13_hv_nmos w=8u  l=4u  as=2.32p ad=2.32p ps=16.58u pd=16.58u
 * cascode bias
 XMPB2  vbnc  ib    vdda  vdda  sg13_hv_pmos w=4u  l=4u  as=1.16p ad=1.16p ps=8.58u  pd=8.58u
-* long diodes set about 0.3 V across sinks and mirror
-XMNB2  vbnc  vbnc  vssa  vssa  sg13_hv_nmos w=1u  l=10u as=0.29p ad=0.29p ps=2.58u  pd=2.58u
-XMNB3  vbpc  vbn   vssa  vssa  sg13_hv_nmos w=2u  l=4u  as=0.58p ad=0.58p ps=4.58u  pd=4.58u
+* The long diode leaves the sinks about 0.2 V at tt. Its VGS rises with
+* temperature faster than the cascodes' do, so it is no longer than the low
+* end of the output range at fast_hot allows.
+XMNB2  vbnc  vbnc  vssa  vssa  sg13_hv_nmos w=1u  l=5u  as=0.29p ad=0.29p ps=2.58u  pd=2.58u
+XMNB3  vbpc  vbn   vssa  vssa  sg13_hv_nmos w=8u  l=4u  as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMPB3  vbpc  vbpc  vdda  vdda  sg13_hv_pmos w=1u  l=4u  as=0.29p ad=0.29p ps=2.58u  pd=2.58u
 
 * ----------------------------------------------------------------------------
@@ -31,12 +33,12 @@ XMPI2  fb    inn   tail  tail  sg13_hv_pmos w=10u l=1u  as=2.9p  ad=2.9p  ps=20.
 * ----------------------------------------------------------------------------
 * Folding sinks and cascodes
 * ----------------------------------------------------------------------------
-* 2 uA sinks, L=4u for output resistance
-XMN1   fa    vbn   vssa  vssa  sg13_hv_nmos w=4u  l=4u  as=1.16p ad=1.16p ps=8.58u  pd=8.58u
-XMN2   fb    vbn   vssa  vssa  sg13_hv_nmos w=4u  l=4u  as=1.16p ad=1.16p ps=8.58u  pd=8.58u
-* 1 uA cascodes
-XMNC1  xa    vbnc  fa    vssa  sg13_hv_nmos w=4u  l=1u  as=1.16p ad=1.16p ps=8.58u  pd=8.58u
-XMNC2  out   vbnc  fb    vssa  sg13_hv_nmos w=4u  l=1u  as=1.16p ad=1.16p ps=8.58u  pd=8.58u
+* 2 uA sinks, wide for a small VDSAT and L=4u for output resistance
+XMN1   fa    vbn   vssa  vssa  sg13_hv_nmos w=16u l=4u  as=4.64p ad=4.64p ps=32.58u pd=32.58u
+XMN2   fb    vbn   vssa  vssa  sg13_hv_nmos w=16u l=4u  as=4.64p ad=4.64p ps=32.58u pd=32.58u
+* 1 uA cascodes, wide so they saturate close to the sinks
+XMNC1  xa    vbnc  fa    vssa  sg13_hv_nmos w=8u  l=1u  as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMNC2  out   vbnc  fb    vssa  sg13_hv_nmos w=8u  l=1u  as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * ----------------------------------------------------------------------------
 * Cascoded mirror load
@@ -46,5 +48,23 @@ XMPC2  out   vbpc  pb    vdda  sg13_hv_pmos w=8u  l=1u  as=2.32p ad=2.32p ps=16.
 * 1 uA mirror, L=4u for output resistance
 XMP1   pa    xa    vdda  vdda  sg13_hv_pmos w=4u  l=4u  as=1.16p ad=1.16p ps=8.58u  pd=8.58u
 XMP2   pb    xa    vdda  vdda  sg13_hv_pmos w=4u  l=4u  as=1.16p ad=1.16p ps=8.58u  pd=8.58u
+
+* ----------------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------------
+* bias lines about 40 um, folding and mirror nodes about 15 um
+Cwib   ib    vssa  6f
+Cwvbn  vbn   vssa  6f
+Cwvbnc vbnc  vssa  6f
+Cwvbpc vbpc  vssa  6f
+Cwtail tail  vssa  3f
+Cwfa   fa    vssa  3f
+Cwfb   fb    vssa  3f
+Cwxa   xa    vssa  3f
+Cwpa   pa    vssa  2f
+Cwpb   pb    vssa  2f
+Cwinp  inp   vssa  3f
+Cwinn  inn   vssa  3f
+Cwout  out   vssa  5f
 
 .ends ota

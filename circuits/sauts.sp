@@ -100,6 +100,7 @@ Aports
 
 .model logic_input adc_bridge(in_low={0.45*vdd_logic} in_high={0.55*vdd_logic} rise_delay=0.1n
 + fall_delay=0.1n)
-.model logic_output dac_bridge(out_low=0 out_high={vdd_logic} t_rise=0.1n t_fall=0.1n)
+* 0.3 ns edges, as a logic buffer's into a shifter input and its wire
+.model logic_output dac_bridge(out_low=0 out_high={vdd_logic} t_rise=0.3n t_fall=0.3n)
 
 .ends sauts

@@ -10,11 +10,12 @@
 * 1 uA mirrors, L=4u
 XMPib   ib     ib     vdda   vdda  sg13_hv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMPbn   vbn    ib     vdda   vdda  sg13_hv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMNbn   vbn    vbn    vssa   vssa  sg13_hv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* long sink diode to match the long sinks
+XMNbn   vbn    vbn    vssa   vssa  sg13_hv_nmos w=8u l=16u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMPcn   vcn    ib     vdda   vdda  sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * long diodes set the cascode gates
 XMNcn   vcn    vcn    vssa   vssa  sg13_hv_nmos w=0.5u l=20u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMNcp   vcp    vbn    vssa   vssa  sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMNcp   vcp    vbn    vssa   vssa  sg13_hv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMPcp   vcp    vcp    vdda   vdda  sg13_hv_pmos w=0.5u l=14u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * ----------------------------------------------------------------------------
@@ -29,12 +30,14 @@ XMCi4   fb     phlb   ga     vssa  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad
 * ----------------------------------------------------------------------------
 * Folded cascode
 * ----------------------------------------------------------------------------
-* 1 uA tail, wide L=2u pair in weak inversion
+* 1 uA tail, pair in weak inversion and 16u wide for matching
 XMPt    ts     ib     vdda   vdda  sg13_hv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMP1a   folda  ga     ts     vdda  sg13_hv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMP1b   foldb  gb     ts     vdda  sg13_hv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMN3a   folda  vbn    vssa   vssa  sg13_hv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMN3b   foldb  vbn    vssa   vssa  sg13_hv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMP1a   folda  ga     ts     vdda  sg13_hv_pmos w=16u l=2u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
+XMP1b   foldb  gb     ts     vdda  sg13_hv_pmos w=16u l=2u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
+* The sinks set most of the raw offset, so they are long: low gm against the
+* pair and 128 um2 of gate each.
+XMN3a   folda  vbn    vssa   vssa  sg13_hv_nmos w=8u l=16u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMN3b   foldb  vbn    vssa   vssa  sg13_hv_nmos w=8u l=16u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 * 0.5 uA cascode branches, L=3u for output resistance
 XMN4a   da     vcn    folda  vssa  sg13_hv_nmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN4b   db     vcn    foldb  vssa  sg13_hv_nmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -54,11 +57,11 @@ XMCo3n  da     phlb   go     vssa  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad
 * ----------------------------------------------------------------------------
 * Cascoded mirror load
 * ----------------------------------------------------------------------------
-* L=8u mirror under L=4u cascodes, about 85 dB of loop gain
+* L=16u mirror under L=4u cascodes
 XMP9a   pa     vcp    ma     vdda  sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMP9b   go     vcp    mb     vdda  sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMP8a   ma     pa     vdda   vdda  sg13_hv_pmos w=1u l=8u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMP8b   mb     pa     vdda   vdda  sg13_hv_pmos w=1u l=8u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMP8a   ma     pa     vdda   vdda  sg13_hv_pmos w=2u l=16u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMP8b   mb     pa     vdda   vdda  sg13_hv_pmos w=2u l=16u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * dominant pole, 2.4 pF for about 250 kHz crossover
 XCc     go     vssa   cap_cmim w=40u l=40u

@@ -32,8 +32,9 @@ XN1B  o1   a1   vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u
 XP2   vcm  ib   vdda vdda sg13_hv_pmos w=6u l=8u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
 XN2   vcm  o1   vssa vssa sg13_hv_nmos w=12u l=4u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u
 
-* compensation
-XRZ1  o1   z1   vssa rppd w=0.5u l=60u
+* compensation; the nulling resistor puts its zero near the crossover, since
+* the output pole of the 34 pF load sits only a few times above it
+XRZ1  o1   z1   vssa rppd w=0.5u l=180u
 XCC1a z1   vcm  cap_cmim w=58u l=58u
 
 * output decoupling, about 34 pF
@@ -66,5 +67,28 @@ XCC2  z2   vb0  cap_cmim w=62u l=62u
 * output decoupling, about 5 pF
 XCL2a vb0  vssa cap_cmim w=40u l=40u
 XCL2b vb0  vssa cap_cmim w=40u l=40u
+
+* ----------------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------------
+* vcm and vb0 are long lines, but their decoupling dwarfs the wire.
+
+* bias
+Cwib    ib      vssa 5f
+Cwnb    nb      vssa 5f
+* VCM buffer
+Cwt1    t1      vssa 2f
+Cwa1    a1      vssa 2f
+Cwo1    o1      vssa 3f
+Cwz1    z1      vssa 2f
+Cwvcmr  vcm_ref vssa 5f
+Cwvcm   vcm     vssa 50f
+* VB0 buffer
+Cwt2    t2      vssa 2f
+Cwa2    a2      vssa 2f
+Cwo2    o2      vssa 3f
+Cwz2    z2      vssa 2f
+Cwvb0r  vb0_ref vssa 5f
+Cwvb0   vb0     vssa 30f
 
 .ends vcm_buffer

@@ -19,18 +19,20 @@ SETTLE_S = 10e-6
 TRIM_CODE = 32
 MAX_STEP_S = 2e-6
 # Wall-clock limit of one conversion, with five running side by side in CI
-CONVERSION_MINUTES = 100
+CONVERSION_MINUTES = 70
 
 # Corners of the breakpoint source, before and after each CLK edge that can
 # move a logic output (None: no corner after)
-BRACKET_S = (1e-9, 3e-9)
+BRACKET_S = (1e-9, None)
 # One more corner after each strobe rise, so the step is still small while the
 # comparator's latch regenerates
 STROBE_CORNER_S = 10e-9
 
 # Solver options of the conversion, chosen on trial runs (design notes). The DC
-# ratio it is compared with is taken with the same options.
-OPTIONS = "method=gear reltol=1e-3 rshunt=1e12"
+# ratio it is compared with is taken with the same options. XSPICE sets trtol
+# to 1 unless xtrtol is given, so the conversion deck repeats it there.
+TRUNCATION = 14
+OPTIONS = f"method=gear reltol=1e-3 rshunt=1e12 trtol={TRUNCATION}"
 
 KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "npn13g2", "rppd", "rhigh", "rsil", "cap_cmim")
 
@@ -113,7 +115,8 @@ def device_count(netlist_text, top="sauts_analog"):
 
 def timing(scale, clocks=None):
     """First boundary, end of the counted clocks and stop time of a run."""
-    first = first_edge_after(RESET_S)
+    # tick 0 comes once the reset synchroniser has passed the release
+    first = first_edge_after(RESET_S) + scale["reset_stages"]
     boundary = first
     while clock_edge(boundary) <= START_S + CLK_PERIOD_S:
         boundary += scale["ticks"]
@@ -129,7 +132,7 @@ def deck(header, netlist, logic, scale, logic_supply, trim_code=TRIM_CODE, clock
     lines = ["* whole Sauts conversion", *spice.header_lines(header, netlist), f'.include "{logic}"']
     lines += [f'.include "{spice.CIRCUITS / name}.sp"' for name in ("sauts_analog", "sauts")]
     # XSPICE drops trtol to 1, which stops the macro at its first phase edge
-    lines += [f".option xtrtol=7 itl4=100 {options}", ""]
+    lines += [f".option xtrtol={TRUNCATION} itl4=100 {options}", ""]
 
     # supplies and pins through their source resistance
     lines += ["Vdda vdda_source 0 {vdd}", "Xrs_vdda vdda_source vdda 0 rsil w=20u l=2u",
@@ -192,10 +195,10 @@ def steering_bits(path, done_s, clocks, period, logic_supply):
             rows.append((float(words[0]), float(words[1])))
     if not rows:
         raise spice.SimulationError(f"{path} holds no samples")
-    last_boundary = done_s - CLK_PERIOD_S
+    # DONE rises on the boundary that ends the last counted clock
     bits, index = [], 0
     for clock in range(clocks):
-        moment = last_boundary - (clocks - clock - 0.5) * period
+        moment = done_s - (clocks - clock - 0.5) * period
         while index + 1 < len(rows) and rows[index + 1][0] <= moment:
             index += 1
         if rows[index][0] > moment:

@@ -10,8 +10,7 @@ PERIOD = 64 / 1.024e6
 
 
 def write_record(path, bits, done_s, low=0.0, high=1.2):
-    last_boundary = done_s - system.CLK_PERIOD_S
-    start = last_boundary - len(bits) * PERIOD
+    start = done_s - len(bits) * PERIOD
     rows = [(0.0, low), (start - 1e-6, low)]
     for index, bit in enumerate(bits):
         level = high if bit else low
@@ -142,10 +141,31 @@ def test_bracket_source_corners_enclose_each_edge():
     words = " ".join(line.lstrip("+") for line in lines).split("pwl(")[1].rstrip(") ").split()
     corners = [float(word) for word in words[0::2]]
     levels = [float(word) for word in words[1::2]]
-    before, after = system.BRACKET_S
-    assert corners == pytest.approx([0, 1e-6 - before, 1e-6 + after, 3e-6 - before, 3e-6 + after])
-    assert levels == [0, 0, 1, 1, 0]
+    assert corners == pytest.approx([0] + expected_corners(edges))
+    assert levels[:2] == [0, 0] and sorted(set(levels)) == [0, 1]
     assert all(len(line) <= 100 for line in lines)
+
+
+def expected_corners(edges):
+    before, after = system.BRACKET_S
+    corners = []
+    for edge in edges:
+        corners.append(edge - before)
+        if after is not None:
+            corners.append(edge + after)
+    return corners
+
+
+def test_bracket_corner_after_the_edge_is_optional(monkeypatch):
+    monkeypatch.setattr(system, "BRACKET_S", (1e-9, 3e-9))
+    lines = system.bracket_source([1e-6, 3e-6])
+    words = " ".join(line.lstrip("+") for line in lines).split("pwl(")[1].rstrip(") ").split()
+    assert [float(word) for word in words[0::2]] == pytest.approx([0, 0.999e-6, 1.003e-6, 2.999e-6, 3.003e-6])
+    assert [float(word) for word in words[1::2]] == [0, 0, 1, 1, 0]
+    monkeypatch.setattr(system, "BRACKET_S", (1e-9, None))
+    lines = system.bracket_source([1e-6, 3e-6])
+    words = " ".join(line.lstrip("+") for line in lines).split("pwl(")[1].rstrip(") ").split()
+    assert [float(word) for word in words[0::2]] == pytest.approx([0, 0.999e-6, 2.999e-6])
 
 
 def test_strobe_edges_get_a_later_corner():
@@ -153,15 +173,14 @@ def test_strobe_edges_get_a_later_corner():
     lines = system.bracket_source(edges, strobes=[3e-6])
     words = " ".join(line.lstrip("+") for line in lines).split("pwl(")[1].rstrip(") ").split()
     corners = [float(word) for word in words[0::2]]
-    before, after = system.BRACKET_S
-    assert corners == pytest.approx([0, 1e-6 - before, 1e-6 + after, 3e-6 - before, 3e-6 + after,
-                                     3e-6 + system.STROBE_CORNER_S])
-    assert corners == sorted(corners) and system.STROBE_CORNER_S > after
+    assert corners == pytest.approx([0] + expected_corners(edges) + [3e-6 + system.STROBE_CORNER_S])
+    assert corners == sorted(corners) and system.STROBE_CORNER_S > (system.BRACKET_S[1] or 0)
 
 
 def test_conversion_timing_counts_whole_clocks():
-    scale = {"ticks": 64, "reset_clocks": 2, "conversion_clocks": 256}
+    scale = {"ticks": 64, "reset_clocks": 2, "conversion_clocks": 256, "reset_stages": 2}
     first, boundary, last, stop = system.timing(scale)
+    assert first == system.first_edge_after(system.RESET_S) + 2
     assert (boundary - first) % 64 == 0
     assert system.clock_edge(boundary) > system.START_S
     assert last - boundary == 64 * 258 + 2
