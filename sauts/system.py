@@ -24,9 +24,11 @@ CONVERSION_MINUTES = 70
 # Corners of the breakpoint source, before and after each CLK edge that can
 # move a logic output (None: no corner after)
 BRACKET_S = (1e-9, None)
-# One more corner after each strobe rise, so the step is still small while the
-# comparator's latch regenerates
-STROBE_CORNER_S = 10e-9
+# More corners after each strobe rise, which shares its edge with the fall of
+# phi2, so the step stays small while the latch decides and s2 settles. With
+# only the one at 10 ns, tt at -40 and 125 C stopped on the solver about 30 ns
+# after a strobe rise.
+STROBE_CORNERS_S = (3e-9, 10e-9, 20e-9, 30e-9, 40e-9)
 
 # Solver options of the conversion, chosen on trial runs (design notes). The DC
 # ratio it is compared with is taken with the same options. XSPICE sets trtol
@@ -70,7 +72,8 @@ def bracket_source(times, name="Vbracket", node="bracket", strobes=()):
         if BRACKET_S[1] is not None:
             points.append(f"{moment + BRACKET_S[1]:.12g} {level}")
         if moment in strobes:
-            points.append(f"{moment + STROBE_CORNER_S:.12g} {level}")
+            points += [f"{moment + after:.12g} {level}" for after in STROBE_CORNERS_S
+                       if BRACKET_S[1] is None or after > BRACKET_S[1]]
     lines, line = [], f"{name} {node} 0 pwl("
     for point in points:
         if len(line) + len(point) > 96:

@@ -173,8 +173,8 @@ def test_strobe_edges_get_a_later_corner():
     lines = system.bracket_source(edges, strobes=[3e-6])
     words = " ".join(line.lstrip("+") for line in lines).split("pwl(")[1].rstrip(") ").split()
     corners = [float(word) for word in words[0::2]]
-    assert corners == pytest.approx([0] + expected_corners(edges) + [3e-6 + system.STROBE_CORNER_S])
-    assert corners == sorted(corners) and system.STROBE_CORNER_S > (system.BRACKET_S[1] or 0)
+    assert corners == pytest.approx([0] + expected_corners(edges) + [3e-6 + after for after in system.STROBE_CORNERS_S])
+    assert corners == sorted(corners) and len(set(corners)) == len(corners)
 
 
 def test_conversion_timing_counts_whole_clocks():
