@@ -107,7 +107,7 @@ Most of an edge's points resolve the level-shifter transitions within the
 first 2 ns.
 
 1.6 The solver stops on the bipolars
--------------------------------------
+------------------------------------
 
 With the edges bracketed, most whole conversions still stopped part way with
 "Timestep too small", each time naming an npn13G2 at about half a
@@ -495,6 +495,113 @@ charge loss of 1.12 at every corner, and at 125 °C it is most of the
 −0.93 °C. Each conversion took 70 to 75 minutes of CPU with nine jobs on
 8 cores, over the plan's 60.
 
+1.14 Six edge times and the solver options of the conversion
+------------------------------------------------------------
+
+Nine edge times a modulator clock cost 453 accepted time points a clock and
+73 CPU minutes a conversion, and half of the time points fell within 2 ns
+after an edge. The sequence now has six edge times (ticks 0, 30, 31, 32, 62
+and 63, section 3.4), and the options were measured again on ten counted
+clocks at tt (``python3 -m sauts.system --clocks 10`` from the run folders of
+a scratch configuration, three to four runs side by side with other jobs).
+Each run gave the same supply current to 1 nA and integrator swings within
+4 mV of the others, except where noted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial, ten clocks at tt
+     - Accepted
+     - Rejected
+     - CPU time
+   * - six edge times, bracket corners 1 ns before and 3 ns after
+     - 4494
+     - 770
+     - 213 s
+   * - corner before the edge only
+     - 4265
+     - 754
+     - 211 s
+   * - trtol 14 in place of 7
+     - 3805
+     - 417
+     - 188 s
+   * - vntol 10 µV in place of 1 µV
+     - 4492
+     - 767
+     - 216 s
+   * - corner before only, trtol 14
+     - 3532
+     - 496
+     - 184 s
+   * - as above, with 0.3 ns logic edges in place of 0.1 ns
+     - 3332
+     - 463
+     - 159 s
+   * - trtol 20, 0.3 ns logic edges, corners before and after
+     - 3413
+     - 341
+     - 158 s
+
+The last three trials ran with fewer jobs beside them, so their CPU times
+read low against the first four. The combination of the corner before the
+edge only with trtol 14 gave 46.116 µA against 45.730 µA, because one
+comparator decision of the ten came out the other way.
+
+The conversion now runs with a bracket corner 1 ns before each edge and
+none after it, the strobe's corner 10 ns after its rise, trtol 14 (given to
+XSPICE as xtrtol, which otherwise sets it to 1) and 0.3 ns logic edges, which
+is what a logic buffer gives into a shifter input and its wire. The DC ratio
+takes the same options. With the circuits of this round, ten clocks took
+3310 to 3412 accepted and 460 to 576 rejected time points and 168 to 183 s
+of CPU at tt, slow_cold and fast_hot with eight jobs on 8 cores, which
+pointed to about 45 minutes for a whole conversion. The whole conversions of
+the clean-clone sign-off of commit e785604 took 64,874 to 69,663 accepted
+and 10,748 to 12,527 rejected time points and 3006 to 3146 s of CPU, with
+nine to ten jobs on 8 cores, against 116,072 to 126,669 accepted time points
+and 4229 to 4602 s in the sign-off of 9b2c23f.
+
+KLU was tried for the DC ratio on the circuits of this round with the same
+options. It ran at tt at −40 and 125 °C and at fast_hot, and stopped on
+"singular matrix" at slow_cold (an internal node of a MOS of the extracted
+core) and at tt at 25 °C (an internal node of a trim-ladder segment). The
+singular node moves with the corner and lies in no floating part of the
+circuit, so it is a pivoting fault of the solver on this netlist, and KLU is
+not used.
+
+1.15 I_PTAT leaves chop_amp through a drain
+-------------------------------------------
+
+chop_amp's output NMOS now feeds a common-gate PMOS in its own well, whose
+drain is the output into the steering, and the quarter-size copy has its own
+quarter-size PMOS. The cascode gate is ib through 2720 squares of rppd, so
+the PMOS source sits about 0.2 V above the steering at every corner. The
+16-clock charge measurement of 1.12, repeated at tt with the circuits of
+this round, gives the charge of I_PTAT into integrator 1 in the clocks that
+it enters as 0.99969 to 0.99981 of the median clock, against 0.99965 to
+0.99969 in the clocks that it stays, so no loss at entry is left within
+0.02% (0.5% before).
+
+1.16 Stops 30 ns after a strobe rise with fewer corners
+-------------------------------------------------------
+
+In the clean-clone sign-off of commit e785604 the conversions at tt,
+slow_cold and fast_hot ran whole, and tt at −40 and 125 °C stopped at 13.32
+and 13.19 ms on "Timestep too small", naming bias_ref's QA, in both cases
+about 30 ns after a strobe rise (tick 62). The strobe now shares its edge
+with the fall of ϕ2, and with trtol 14 and no corner after the edges the step
+had grown back to tens of ns within the 10 ns corner's reach, as in the stops
+of 1.6 to 1.9. The bench now puts corners 3, 10, 20, 30 and 40 ns after each
+strobe rise, so the step stays small while the latch decides and s2
+settles, at a cost of a few time points a clock. With them the
+conversions of commit ecf5b04 ran whole at tt, at −40 and 125 °C and at
+slow_cold, and fast_hot, which had run whole before, stopped at 12.568 ms
+the same way, again naming QA. As in 1.10, each change of the corners moves
+a stop rather than removing it, so the bitstream row stays pending at
+fast_hot. The next candidates are those of 1.11, the comparator's and the
+strobe shifter's inner nodes, whose switching sets the step the solver
+cannot leave, and gmin of 1e-11, which passed the stop of 1.11.
+
 2. Operating point and start-up
 ===============================
 
@@ -528,7 +635,7 @@ bench avoids the ramp (2.2). The start-up rows of the whole macro stay
 pending.
 
 2.4 bias_ref did not start at ss and -40 C on a slow ramp
-----------------------------------------------------------
+---------------------------------------------------------
 
 The start-up bench of the first full sign-off run gave 218 µs at slow_cold, and
 its waveform showed that the core never started on the 1 ms ramp: 74 pA
@@ -559,6 +666,65 @@ state of a conversion (one unit on Q1, three on Q2). The shifters of ϕH and
 ``usel0`` enter sauts_analog crossed, so their safe output (low) gives the
 same state while VDDD is absent.
 
+2.7 bias_ref's sense node below ground
+--------------------------------------
+
+On the 1 µs ramp at tt the sense node s of bias_ref's start-up reached
+−0.41 V, because XMSP's inversion charge was drawn out of s faster than its
+pull-up restored it. The n+ junctions on s were forward-biased and the kick
+was held off until VDDA reached about 2.6 V. About 150 fF of MIM from s to
+VDDA now makes s follow the ramp. The start-up bench prints the least
+voltage of s: at least +1.4 µV on both ramps at tt, slow_cold and fast_hot,
+with the core up before VDDA reaches 95% at each.
+
+2.8 Both ramps of the whole macro in one transient
+--------------------------------------------------
+
+The 1 µs and the 1 ms ramp of the whole analog part shared one transient,
+so a stop on one voided both. Each ramp now has its own bench
+(``startup_macro`` and ``startup_macro_slow``). Both still stopped on the
+solver, at 7.2 µs (1 µs ramp) and 160 µs (1 ms ramp) at tt. A deck of
+bias_ref, vcm_buffer, the extracted core, dem_switch, chop_amp and
+current_steer repeated both stops, and ran cleanly without chop_amp. On the
+fast ramp, chop_amp's stage 2 tail rises, switches on the folding sinks, and
+the folding nodes fall from 2.3 V to 0.55 V in about 30 ns while the solver
+takes 0.13 µs steps. On the slow ramp the stop falls where bias_ref's core
+starts, at VDDA of about 0.53 V. The solver never recovered from the failed
+step whatever the iteration limit, method, gmin, KLU or reltol. The start-up
+benches now run with trtol 1, which holds each step to its truncation-error
+estimate and only makes steps smaller, and both ramps then pass at tt and
+slow_cold.
+
+The 1 ms ramp at fast_hot then stopped at 607 µs, with VDDA at 2.19 V. The
+base lines of Q1 and Q2 sit near 1.7 V, so the NMOS switches that swap R1
+and R1/3 had about 0.45 V of gate drive and barely conducted (b1 at
+1.652 V against r1 at 1.735 V). Each base switch now has a PMOS beside it on
+the opposite phase, sized in the same 1:3 ratio, so the bases keep their DC
+path at any supply.
+
+With the bases mended, the 1 ms ramp still stopped at fast_hot at
+607.8 µs, and after the vcm buffer's change of 4.9 also at tt (688 µs) and
+slow_cold (277 µs). At fast_hot nothing in bias_ref or the core moved. Between
+VDDA of 2.2 and 2.45 V chop_amp's stage 2 mirror diode leaves its pair's
+drains about 50 mV above the tail, so the pair runs in triode and the tail no
+longer follows the stage 1 outputs. The common-mode loop of the folding sinks
+is then open, and the sinks pull one stage 1 output from 1.4 to 0.2 V within
+2 µs. It returns once VDDA passes about 2.45 V, well below the 3.0 V
+operating range, and nothing floats or leaves a physical bias, so the
+circuit is unchanged. A gear step of 0.35 to 2 µs across that edge never
+converged. The slow ramp now holds its step to 0.5 µs, which passes that
+edge and the stop at slow_cold (bias_ref's start-up node and several
+shifters resolving at VDDA of 0.83 V).
+
+On the passing run at fast_hot, the test switch read closed while VDDA was
+0.08 to 0.17 V. Below about 0.13 V the off leakage of level_up's pull-down
+beats its weak pull-up, and the output inverter pulls en to about 0.1 V,
+above VDDA/2. A wider keeper inside level_up brought en only to 0.072 V at
+0.1 V of VDDA and would cost flip margin in all 17 copies, so the test switch
+has its own 3 µm NMOS that holds en low whenever enb is high. It keeps en at
+or below 18.5 mV over a DC sweep of 0 to 0.6 V at fast_hot, and it is off in
+test mode.
+
 3. Logic
 ========
 
@@ -583,6 +749,31 @@ and ϕ2, so every phase edge has a CLK edge of its own.
 The tick counter left reset at 0, so the first CLK edge after reset moved it
 to 1 and raised ϕ1 and ϕ1d together. The counter now leaves reset on its last
 tick, and the logic testbench checks the first edge after reset too.
+
+3.4 Six edge times, the reset synchroniser and TRIM at START
+------------------------------------------------------------
+
+Giving every phase edge a CLK edge of its own (3.2) made nine edge times a
+clock, which set the cost of the conversion (1.14). The hazard of 3.2 is an
+overlap between the two phase groups only, so ϕ1 and ϕ1d now rise together
+at tick 0, ϕ1 falls at 30 and ϕ1d at 31, ϕ2 and ϕ2d rise at 32, ϕ2 falls with
+the strobe's rise at 62, and ϕ2d and the strobe fall at 63. One flip-flop
+takes the comparator's decision on the edge of tick 63, a CLK cycle after
+the strobe rose, and it steers from tick 0. TEMP and DONE now move on tick 0
+as well, and TEST reaches the switch at the next boundary, so every output
+into the analog part moves on one of the six ticks.
+
+RST_N reached every flip-flop without a synchroniser, so a release near a
+CLK edge could leave flip-flops in different states. It is now asserted at
+once and released through two flip-flops on CLK, and tick 0 comes on the
+third edge after the release. TRIM was loaded at the first boundary after
+START, up to 63 CLK cycles later. It is now taken in the cycle that accepts
+START and reaches the ladder at the next boundary, before the two reset
+clocks. The logic testbench releases reset at ten offsets within a CLK
+period, changes TRIM right after START on ticks 20, 40 and 63, and checks
+that every analog-bound output moves only on the six ticks. It fails on the
+previous RTL with 38,347 errors, and on three planted slips (no
+synchroniser, TRIM at the boundary, bs taken at tick 62).
 
 4. Blocks
 =========
@@ -615,10 +806,10 @@ the bench:
   after commit 9b2c23f gives −0.51, −0.64 and −0.47 °C).
 - The collector-base switch path's resistance rises with current (951, 963
   and 980 Ω at 1, 3 and 10 µA at tt), which the fit's linear term cannot
-  take. XMNB1 and XMNB2 at 8 µm gave −0.25, −0.35 and −0.17 °C with
-  test_leakage at 0.024% at fast_hot, within its row and above the plan's
-  0.02% share. That change waits for a rerun of the five conversions, which
-  every circuit change of sauts_analog needs (1.13). Open.
+  take. XMNB1 and XMNB2 are now 8 µm wide, which gives −0.25, −0.35 and
+  −0.17 °C at tt, slow_cold and fast_hot (``signoff sim`` of the test_mode
+  bench on the circuits of this round), with test_leakage at 0.024% at
+  fast_hot, within its row and above the plan's 0.02% share.
 
 4.2 Buffer compensation
 -----------------------
@@ -643,7 +834,7 @@ hotter than the one with one, which lowers ΔVBE by about 15 µV at 25 °C
 not in any figure yet.
 
 4.4 α of the plan left 0.11 °C of curvature
----------------------------------------------
+-------------------------------------------
 
 With R2 of 48 units (α = 16), the DC ratio at tt gave 0.112 °C of residual
 curvature about an end-point line, and the curvature bench 0.280 °C after the
@@ -675,13 +866,22 @@ input stage. The mismatch runs of the front end (4.7) agree: chop_amp's raw
 offset moves I_PTAT by up to ±55% between the ϕH halves of a static state.
 The first fix to try is a smaller raw offset in chop_amp's first stage
 (larger input pair and loads), then the design target of 10 µV. No circuit
-change was made in this round, and the row is on the pending list.
+change was made in that round, and the row went on the pending list.
+
+At the operating point stage 1 had an input-referred σ of 5.5 mV, of which
+the folding sinks (2u/4u) carried 4.8 mV, the pair (4u/2u) 2.25 mV and the
+loads 1.4 mV, so the worst sample was a normal draw for that sizing. The
+sinks are now 4u/16u, the pair 16u/2u and the loads 4u/16u, an estimated
+1.4 mV σ at the input. In the clean-clone sign-off of commit e785604 the 20
+samples read −0.83 to +0.81 µV, a mean of +0.10 µV and a 3σ band of −1.27
+to +1.47 µV, inside the design target of 10 µV.
 
 4.6 Smaller items
 -----------------
 
-- The OTA keeps 70 dB of gain from 0.6 to 2.6 V of output only, and integrator
-  1 swung from 0.39 to 2.09 V in the stand-in modulator run at fast_hot.
+- The OTA kept 70 dB of gain from 0.6 to 2.6 V of output only, and integrator
+  1 swung from 0.39 to 2.09 V in the stand-in modulator run at fast_hot
+  (mended in part, 4.8).
 - The comparator's latch sat at its metastable point at power-up and drew up to
   110 µA. Its pull-up is now weak and its pull-down wide, so it lands on bs = 0.
 - C2 floated when every phase is low, and the first operating point failed.
@@ -704,6 +904,13 @@ trim of ±3.2 °C does not cover 3σ of mismatch with the corners. A wider
 range needs a seventh bit or a coarser step, and a coarser step costs trim
 resolution against the budget's ±0.07 °C. Open.
 
+The same study put most of the spread on the I_CTAT side (VBE, vbe_amp and
+R2). vbe_amp's stage 1 now has the longer sinks and the wider pair of
+chop_amp (4.5), which cuts its raw offset at the source, but the study has not
+been rerun on the circuits of this round, so the spread of codes and the
+largest contributor are not measured yet. The crossed-corner record of
+commit e785604 confirms code 54 at ff_rc_wcs. The range is not widened yet.
+
 The same runs found that the DC ratio taken as the mean of the per-state
 ratios keeps the square of chop_amp's unchopped offset once mismatch is on,
 because I_PTAT differs by up to ±55% between the two ϕH halves of a static
@@ -711,6 +918,48 @@ state. A conversion integrates both halves in every clock, so the mismatch
 bench averages each ϕH pair's currents before the ratio. Without mismatch
 both ratios are equal, so no locked row moves, but the curvature and system
 benches should take the same pairing before any row runs with mismatch.
+
+4.8 Integrator 1 left the OTA's high-gain range at fast_hot
+-----------------------------------------------------------
+
+The fast_hot conversion swung integrator 1 from 0.44 to 2.44 V, and a DC
+sweep of the OTA with its own bias (the ``ota_gain`` bench) put its 70 dB
+range at 0.50 to 2.76 V at tt, 0.41 to 2.65 V at slow_cold and 0.67 to
+2.84 V at fast_hot. The low end is the NMOS cascode leaving saturation: at
+fast_hot the long diode that biases it puts the folding nodes at 0.48 V,
+because its VGS rises with temperature faster than the weakly inverted
+cascodes' does. Shortening the diode alone put the 2 µA sinks into triode
+and cost 7 dB at every corner. The sinks are now 16 µm wide, the cascodes
+8 µm and the diode 5 µm long, which gives 0.39 to 2.64 V, 0.32 to 2.62 V and
+0.52 to 2.68 V at tt, slow_cold and fast_hot with a peak gain of 82 to
+84 dB.
+
+Every capacitor of the loop is a count of one MIM unit, so the unit sets the
+swings without moving a decision. The unit is now 50 µm square in place of
+45.6 µm, which scales both swings by 0.83. In ten-clock trials at fast_hot
+integrator 1 then swung from 0.60 to 2.03 V against 0.48 to 2.18 V before,
+with the same supply current to 1 nA, so the same bits.
+
+The whole fast_hot conversion of the clean-clone sign-off of commit e785604
+still took integrator 1 down to 0.39 V, below the 0.52 V where the gain
+falls under 70 dB at that corner (60 dB at 0.45 V). Its bitstream error was
++1.6e-5, so the leak at the bottom of the swing does not show in the row,
+but the swing is not inside the high-gain range with margin. The next step
+is a wider output range at the bottom (a lower cascode bias with the sinks'
+VDSAT tracked by a replica) or a larger capacitor unit. Open.
+
+4.9 The vcm buffer's margin fell below 45°
+------------------------------------------
+
+With the wire loads of this round, chop_amp's output through a drain and
+the larger loop capacitors, the vcm loop of vcm_buffer fell to 47.5° at tt
+and 44.3° at slow_cold (stability bench). Its output pole, set by the 34 pF
+of decoupling, sits only a few times above the 133 kHz crossover, and the
+nulling resistor of 60 µm put its zero far above both. On copies of the
+slow_cold deck, Cc of 70 µm in place of 58 µm gave 49.0°, and the resistor at
+120 µm 49.1° and at 180 µm 53.8°. The resistor is now 180 µm of rppd, which
+gives 57.0°, 53.8° and 58.6° for the vcm loop at tt, slow_cold and fast_hot,
+and the least margin of all nine loops is 50.7° (the vb0 loop at fast_hot).
 
 5. Drawn core
 =============

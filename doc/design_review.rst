@@ -7,10 +7,11 @@ Design review
 
 The plan was reviewed before design work, and a second reading of the plan and
 the specification added SR1 to SR3. DR13 to DR16 come from the review of the
-move from d_cosim to XSPICE gates, and DR17 and DR18 from the review of the
-first cut. The table below keeps each finding with its failing case, its
-severity, the fix as built and the test or run that covers it. A covering
-test marked *planned* has not been run yet.
+move from d_cosim to XSPICE gates, DR17 and DR18 from the review of the
+first cut, and DR19 to DR26 from the review of the corners work. The table
+below keeps each finding with its failing case, its severity, the fix as
+built and the test or run that covers it. A covering test marked *planned*
+has not been run yet.
 
 .. list-table::
    :header-rows: 1
@@ -92,12 +93,13 @@ test marked *planned* has not been run yet.
      - ϕ1d falling and ϕ2d rising on one CLK edge let level-shifter skew
        decide their order.
      - moderate
-     - Every phase edge has a CLK edge of its own, at ticks 0, 1, 30 and 31
-       (ϕ1d rise, ϕ1 rise, ϕ1 fall, ϕ1d fall) and 32, 33, 62 and 63 (the
-       same for ϕ2d and ϕ2), also at the first edge after reset, where the
-       tick counter now starts from its last value.
-     - ``tests/logic/tb_sequencer.sv`` fails on any CLK edge that moves two
-       of ϕ1, ϕ1d, ϕ2 and ϕ2d, from the first edge after reset on. The
+     - The two phase groups never overlap. ϕ1 and ϕ1d rise together at tick
+       0, ϕ1 falls at 30 and ϕ1d at 31, ϕ2 and ϕ2d rise at 32, ϕ2 falls at
+       62 and ϕ2d at 63, so one CLK cycle with both groups low separates
+       them (revised with DR24, design notes 3.4).
+     - ``tests/logic/tb_sequencer.sv`` checks that the groups never overlap,
+       that both phases of a group rise together and that the delayed phase
+       falls one cycle later, from the first edge after reset on. The
        transistor-level overlap check is *planned*.
    * - DR10
      - The test path reads ΔVBE 2 K off through switch resistance, and an
@@ -221,3 +223,76 @@ test marked *planned* has not been run yet.
      - ``tests/logic/tb_sequencer.sv`` checks the reset state. The print of
        e1 − e2 and the R1 current in reset belongs to the whole-macro
        start-up bench, which is pending.
+   * - DR19
+     - I_PTAT left chop_amp through its output NMOS's source, so each entry
+       into integrator 1 lost 0.5% of a clock's charge, the bitstream error
+       of −0.00069 to −0.00123 at every corner.
+     - serious
+     - A common-gate PMOS in its own well between that source and the
+       steering, and a quarter-size one for the copy, with a PTAT gate bias
+       from ib into rppd (``chop_amp.sp``, design notes 1.15).
+     - The 16-clock charge measurement at tt: no loss at entry within 0.02%.
+       The bitstream row: +2.3e-5 at tt and −4.4e-5 at slow_cold
+       (conversions of ecf5b04), +1.6e-5 at fast_hot (clean-clone CI run
+       of e785604); the fast_hot conversion of ecf5b04 stopped on the
+       solver and is pending.
+   * - DR20
+     - chop_amp's folding sinks set a raw offset of 5.5 mV σ, and two of 20
+       offset samples read −31.9 and −51.6 µV.
+     - serious
+     - Sinks 4u/16u, pair 16u/2u, loads 4u/16u, for an estimated 1.4 mV σ
+       at the input; vbe_amp's sinks, pair and mirror got the same look.
+     - The offset bench on 20 fixed-seed samples of the extracted core,
+       −1.27 to +1.47 µV as mean ± 3σ in the clean-clone CI run of
+       e785604.
+   * - DR21
+     - bias_ref, dem_switch, ota, vcm_buffer, level_down, level_static and
+       test_switch carried no wire capacitance.
+     - moderate
+     - Estimated wire loads on every net of those leaves and of chop_amp.
+     - The stability bench at three corners (least margin 50.7°, the vb0
+       buffer at fast_hot, after the vcm buffer's nulling resistor was
+       tripled, design notes 4.9) and the conversions.
+   * - DR22
+     - bias_ref's start-up sense node fell to −0.41 V on the 1 µs ramp.
+     - moderate
+     - About 150 fF of MIM from s to VDDA (design notes 2.7).
+     - The startup bench prints the least voltage of s, at least +1.4 µV at
+       tt, slow_cold and fast_hot on both ramps.
+   * - DR23
+     - Both start-up ramps of the whole macro shared one transient, which
+       stopped on the solver, so no start-up row of the macro had a figure.
+     - moderate
+     - One bench for each ramp, trtol 1 in both, and PMOS partners on
+       dem_switch's base switches (design notes 2.8).
+     - startup_macro, qcal_reverse_vbe and test_switch_power_up are met at
+       three corners, and so are startup_macro_slow, qcal_reverse_vbe_slow and
+       test_switch_power_up_slow (clean-clone CI run of e785604).
+   * - DR24
+     - Nine edge times a clock cost 73 CPU minutes a conversion.
+     - serious
+     - Six edge times (DR9 as revised), bs taken by one flip-flop at tick
+       63, a bracket corner before each edge only, trtol 14 and 0.3 ns logic
+       edges (design notes 1.14).
+     - The system bench's time points and CPU time at every corner,
+       51 to 55 CPU minutes a conversion in the conversions of
+       ecf5b04, over the 40-minute target; the logic testbench's group and edge-tick checks.
+   * - DR25
+     - RST_N reached the flip-flops without a synchroniser, and TRIM loaded
+       up to 63 CLK cycles after START.
+     - moderate
+     - RST_N released through two flip-flops on CLK; TRIM taken in the cycle
+       that accepts START (design notes 3.4).
+     - ``tests/logic/tb_sequencer.sv`` releases reset at ten offsets within a
+       CLK period and changes TRIM right after START.
+   * - DR26
+     - Integrator 1 swung to 0.44 V at fast_hot, below the OTA's 70 dB
+       range (0.67 V there).
+     - moderate
+     - Wider OTA sinks and cascodes with a shorter cascode diode (70 dB from
+       0.52 V at fast_hot), and 50 µm MIM units for every loop capacitor,
+       which scale both swings by 0.83 (design notes 4.8).
+     - The ``ota_gain`` bench at three corners beside the swings of the
+       system bench. Integrator 1 still reached 0.39 V at fast_hot in
+       the CI run of e785604, below the 0.52 V end of the 70 dB range, so
+       the fix is partial (design notes 4.8).

@@ -13,10 +13,13 @@ at the crossings below, outside CI, from ``benches/crossed.toml``. That file
 holds the library, solver options and benches of ``signoff/sauts.toml`` with
 corners of its own, and it does not include the locked limits. The locked
 corners are unchanged. VDDD follows the MOS corner as in the locked corners,
-1.08 V with ss and 1.32 V with ff. The runs used the circuits and benches of
-commit 5ebe707, with every block as a schematic. The file now names the
-drawn core as the macro's configuration does, so a rerun simulates the core's
-extraction and the wire loads added since.
+1.08 V with ss and 1.32 V with ff.
+
+This round used the circuits and benches of commit e785604: the drawn core
+as its extraction, as in the macro's configuration, and every other block as
+a schematic with its wire loads. The previous round ran the schematics of
+commit 5ebe707. Its failures that have since been mended are kept in
+section 4.4.
 
 The table below defines the crossings and the hazard that each one aims at.
 
@@ -76,16 +79,18 @@ The table below defines the crossings and the hazard that each one aims at.
 
 In the passive crossings the bipolars stay with the MOS, so rppd and MIM
 stand alone against every transistor. The end of each passive crossing was
-first chosen by its hazard and then checked with the start-up, comparator,
-level-shift and stability benches at the other three ends of temperature and
-supply. The hot end first chosen for fast MOS with wcs passives gave nothing
-that fast_hot does not, because the leakage and test-mode figures do not
-depend on the passives (68.5 pA and +2.06 °C at both). The cold end gave the
-least phase margin and the comparator's wrong decision, so ff_rc_wcs sits
-there.
+chosen in the previous round, on the circuits of commit 5ebe707, first by
+its hazard and then with the start-up, comparator, level-shift and stability
+benches at the other three ends of temperature and supply. The hot end first
+chosen for fast MOS with wcs passives gave nothing that fast_hot did not,
+because the leakage and test-mode figures do not depend on the passives. The
+cold end gave the least phase margin and the comparator's wrong decision, so
+ff_rc_wcs sits there.
 
-The table below gives those checks. Every start-up was within 0.1 µs and
-every safe state of level_up below 0.4 µV, so they are left out.
+The table below gives those checks as they were run then. Every start-up was
+within 0.1 µs and every safe state of level_up below 0.4 µV, so they are left
+out. Only the two power-up cases of the comparator were run again in this
+round (section 4.2).
 
 .. list-table::
    :header-rows: 1
@@ -98,12 +103,12 @@ every safe state of level_up below 0.4 µV, so they are left out.
    * - ff, wcs passives
      - −40 °C, 3.0 V
      - 48.85° (vcm buffer)
-     - bs powers up high, so the bench reads a delay of 10 µs, with every
+     - bs powered up high, so the bench read a delay of 10 µs, with every
        decision right (section 4.2)
    * - ff, wcs passives
      - −40 °C, 3.6 V
      - 48.90° (vcm buffer)
-     - one wrong decision (section 4.1), chosen as ff_rc_wcs
+     - one wrong decision (section 4.4), chosen as ff_rc_wcs
    * - ff, wcs passives
      - 125 °C, 3.0 V
      - 53.71° (vb0 buffer)
@@ -119,7 +124,7 @@ every safe state of level_up below 0.4 µV, so they are left out.
    * - ss, bcs passives
      - −40 °C, 3.6 V
      - 48.24° (vcm buffer)
-     - bs powers up high, as at ff and 3.0 V (section 4.2)
+     - bs powered up high, as at ff and 3.0 V (section 4.2)
    * - ss, bcs passives
      - 125 °C, 3.0 V
      - 51.04° (vb0 buffer)
@@ -133,7 +138,8 @@ every safe state of level_up below 0.4 µV, so they are left out.
 =====================
 
 Every analog block is reached by at least one bench that runs in minutes, as
-the table below shows.
+the table below shows. The two whole-macro start-up benches ramp all of
+sauts_analog, so every block is in them as well.
 
 .. list-table::
    :header-rows: 1
@@ -143,15 +149,16 @@ the table below shows.
      - Benches
    * - bias_ref
      - startup, and as the bias of stability, offset, comparator, curvature,
-       supply and startup_macro
-   * - dvbe_core, dem_switch, chop_amp
+       supply and ota_gain
+   * - dvbe_core (extracted), dem_switch, chop_amp
      - offset, stability, curvature, supply
    * - trim_ladder, vbe_amp
      - stability, curvature, supply
    * - vcm_buffer
-     - stability, offset, comparator
+     - stability, offset, comparator, ota_gain
    * - ota
-     - stability (both integrators with their capacitors)
+     - stability (both integrators with their capacitors), ota_gain (open
+       loop across its output)
    * - current_steer, sc_network
      - stability, curvature, supply and offset in static states only
    * - comparator, level_down
@@ -159,10 +166,12 @@ the table below shows.
    * - level_up, level_static
      - level_shift, and level_up in comparator, leakage and test_mode
    * - test_switch
-     - leakage, test_mode
+     - leakage, test_mode, and its power-up state in startup_macro and
+       startup_macro_slow
 
-Two benches were not run. The system bench, one whole conversion, takes 75 to
-80 CPU minutes at each corner, so the switching of current_steer and
+Two benches were not run. The system bench, one whole conversion, takes about
+45 minutes of CPU at each corner with this round's options (design notes
+1.14), so the switching of current_steer and
 sc_network, the OTAs in switched integrators and the comparator inside the
 modulator are covered by the locked corners alone. No shorter bench switches
 the steering or the capacitors. The logic bench has no analog corner.
@@ -171,307 +180,392 @@ the steering or the capacitors. The logic bench has no analog corner.
 ==========
 
 The table below gives every figure of the benches at each crossing, judged
-against the locked row or the project's own row of the same figure. The
-curvature and supply rows are set at tt and the leakage row at fast_hot, so at
-the crossings they are held to the same limit as a check and bind nothing.
-The offset bench ran without mismatch (``--samples 0``), so its figure is the
-systematic residual alone and not the row's 3σ. The curvature bench sets the
-temperature itself and the supply bench the supply, so the two ff_rc_wcs runs
-of curvature, which differ only in temperature, agree exactly.
+against the locked row or the project's own row of the same figure. Each
+figure comes from the run ``signoff sim benches/crossed.toml BENCH --corner
+CROSSING`` of the bench that its row names, at the crossing of its column;
+section 5 gives the commands and the wall time of every run. The curvature
+and supply rows are set at tt and the leakage row at fast_hot, so at the
+crossings they are held to the same limit as a check and bind nothing. The
+offset bench ran without mismatch (``--samples 0``), so its figure is the
+systematic residual alone and not the row's 3σ. A cell that reads "not run"
+is a run left for the next round (section 5).
 
 .. list-table::
    :header-rows: 1
    :widths: 20 12 14 14 14 14 12
 
-   * - Figure (row)
+   * - Figure (row, bench)
      - Limit
      - ss_cold_high
      - ff_hot_low
      - ff_rc_wcs
      - ff_rc_wcs_hot
      - ss_rc_bcs
-   * - Least phase margin of 9 loops (stability)
+   * - Least phase margin of 9 loops (stability, bench stability)
      - ≥ 45°
-     - 48.70° vcm buffer, met
-     - 51.55° vb0 buffer, met
-     - 48.90° vcm buffer, met
-     - 53.60° vb0 buffer, met
-     - 48.20° vcm buffer, met
-   * - bias_ref start-up, 1 µs and 1 ms ramps (startup)
+     - 53.05° vb0 buffer, met
+     - 50.83° vb0 buffer, met
+     - 53.59° vb0 buffer, met
+     - 52.94° vb0 buffer, met
+     - 51.15° vb0 buffer, met
+   * - bias_ref start-up, 1 µs and 1 ms ramps (startup, bench startup)
      - ≤ 100 µs
      - 0 µs, met
      - 0 µs, met
      - 0 µs, met
      - 0 µs, met
      - 0 µs, met
-   * - Systematic residual offset (amp_offset)
+   * - Systematic residual offset (amp_offset, bench offset)
      - ±30 µV
-     - −0.01 µV, met
-     - +0.43 µV, met
-     - −0.33 µV, met
-     - −0.39 µV, met
-     - +0.81 µV, met
-   * - Off-switch leakage (test_leakage)
+     - +0.88 µV, met
+     - +1.19 µV, met
+     - +0.85 µV, met
+     - +1.10 µV, met
+     - not run
+   * - Off-switch leakage (test_leakage, bench leakage)
      - ≤ 0.05%
-     - 0.0000011%, met
-     - 0.0127% (63.4 pA), met
-     - 0.0000006%, met
-     - 0.0137% (68.5 pA), met
-     - 0.0000006%, met
-   * - Supply sensitivity (supply_sensitivity)
+     - 0.0000018%, met
+     - 0.0222% (111.0 pA), met
+     - 0.0000009%, met
+     - 0.0240% (120.0 pA), met
+     - 0.0000008%, met
+   * - Supply sensitivity (supply_sensitivity, bench supply)
      - ≤ 0.5 °C/V
-     - 0.071 °C/V, met
-     - 0.116 °C/V, met
-     - 0.074 °C/V, met
-     - 0.115 °C/V, met
-     - 0.071 °C/V, met
-   * - Residual curvature after the 25 °C trim (curvature)
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - Residual curvature after the 25 °C trim (curvature, bench curvature)
      - ≤ 0.4 °C
-     - 0.037 °C, code 18, met
-     - 0.089 °C, code 41, met
-     - 0.095 °C, code 54, met
-     - 0.095 °C, code 54, met
-     - 0.068 °C, code 5, met
-   * - Longest decision (comparator_delay)
+     - not run
+     - not run
+     - 0.096 °C, code 54, met
+     - not run
+     - not run
+   * - Longest decision (comparator_delay, bench comparator)
      - ≤ 5 ns
-     - 1.53 ns, met
-     - 2.43 ns, met
-     - no figure, the measures of the third and fourth edges failed: unmet
-     - 1.94 ns, met
-     - 1.98 ns, met
-   * - Wrong decisions (comparator_decisions)
+     - 1.58 ns, met
+     - 2.51 ns, met
+     - 1.28 ns, met
+     - 1.99 ns, met
+     - 2.08 ns, met
+   * - Wrong decisions (comparator_decisions, bench comparator)
      - 0
      - 0, met
      - 0, met
-     - 1, unmet
      - 0, met
      - 0, met
-   * - Highest safe output of level_up (level_up_safe_state)
+     - 0, met
+   * - Highest safe output of level_up (level_up_safe_state, bench level_shift)
      - ≤ 0.3 V
      - 6.9 nV, met
-     - 0.31 µV, met
+     - 314.1 nV, met
      - 8.2 nV, met
-     - 0.32 µV, met
+     - 320.8 nV, met
      - 6.2 nV, met
-   * - Q_CAL temperature error (test_mode_temperature)
+   * - Q_CAL temperature error (test_mode_temperature, bench test_mode)
      - ±0.5 °C
-     - +0.66 °C, unmet
-     - +1.51 °C, unmet
-     - +0.71 °C, unmet
-     - +2.06 °C, unmet
-     - +0.28 °C, met
-   * - Whole-macro start-up and the test pins (startup_macro, qcal_reverse_vbe,
-       test_switch_power_up)
-     - see the rows
-     - stopped at 0.48 µs, no figure
-     - stopped at 601 µs, no figure
-     - stopped at 0.40 µs, no figure
-     - stopped at 480 µs, no figure
-     - stopped at 0.58 µs, no figure
-   * - level_up delay, rise and fall (no row)
+     - −0.14 °C, met
+     - −0.44 °C, met
+     - −0.12 °C, met
+     - −0.17 °C, met
+     - −0.35 °C, met
+   * - Whole-macro start-up, 1 µs ramp (startup_macro, bench startup_macro)
+     - ≤ 100 µs
+     - 0 µs, met
+     - 0 µs, met
+     - 0 µs, met
+     - 0 µs, met
+     - 0 µs, met
+   * - Largest reverse VBE of Q_CAL, 1 µs ramp (qcal_reverse_vbe, bench startup_macro)
+     - ≤ 1.6 V
+     - 0.77 mV, met
+     - 0.28 mV, met
+     - 0.81 mV, met
+     - 0.30 mV, met
+     - 0.79 mV, met
+   * - Test switch closed at power-up, 1 µs ramp (test_switch_power_up, bench startup_macro)
+     - 0
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+   * - Whole-macro start-up, 1 ms ramp (startup_macro_slow, bench startup_macro_slow)
+     - ≤ 100 µs
+     - stopped at 233 µs on bias_ref's QA, no figure
+     - 0 µs, met
+     - stopped at 180 µs on bias_ref's QA, no figure
+     - 0 µs, met
+     - 0 µs, met
+   * - Largest reverse VBE of Q_CAL, 1 ms ramp (qcal_reverse_vbe_slow, bench startup_macro_slow)
+     - ≤ 1.6 V
+     - stopped at 233 µs on bias_ref's QA, no figure
+     - 0.71 mV, met
+     - stopped at 180 µs on bias_ref's QA, no figure
+     - 0.78 mV, met
+     - 0.56 mV, met
+   * - Test switch closed at power-up, 1 ms ramp (test_switch_power_up_slow, bench startup_macro_slow)
+     - 0
+     - stopped at 233 µs on bias_ref's QA, no figure
+     - 0, met
+     - stopped at 180 µs on bias_ref's QA, no figure
+     - 0, met
+     - 0, met
+   * - level_up delay, rise and fall (no row, bench level_shift)
      -
-     - 0.92, 1.11 ns
-     - 0.71, 1.36 ns
-     - 0.47, 0.74 ns
-     - 0.65, 1.16 ns
-     - 0.90, 1.22 ns
+     - 1.00, 1.25 ns
+     - 0.74, 1.54 ns
+     - 0.49, 0.83 ns
+     - 0.67, 1.30 ns
+     - 0.96, 1.38 ns
 
-The locked corners gave 48.7° of least margin (slow_cold), 0.0137% of leakage
-(fast_hot), 1.80 to 1.96 ns for the comparator and +0.28 to +2.06 °C for Q_CAL.
-No crossing gives a phase margin below 48°. The trim codes show the one margin
-that the crossings eat into. With the bipolars and the passives on opposite
-ends, the 25 °C trim needs code 5 at ss_rc_bcs and code 54 at ff_rc_wcs, so
-5 and 9 codes (about 0.5 and 0.9 °C) of the 6-bit range are left for
-mismatch. A shift of R_B by the rppd corner moves the bias of Q1, Q2 and Q3
-and with it VBE by about 5 mV, and ff_hot_low, with the bipolars at the same
-end but bcs passives, needs only code 41.
+With the circuits of this round the locked corners give 50.7° of least
+margin, the vb0 loop at fast_hot, and 53.8 to 58.6° for the vcm loop
+(design notes 4.9). No crossing gives less than 50.83°, the vb0 loop at
+ff_hot_low. The vcm loop, which set the least margin at three crossings in
+the previous round (48.20 to 48.90°), now has 52.37° at ss_rc_bcs and more
+elsewhere, since its nulling resistor went to 180 µm. Every row that ran is
+met at every crossing but the three rows of the 1 ms ramp at ss_cold_high and
+ff_rc_wcs, which have no figure (section 4.1).
+
+The systematic residual of the offset bench is +0.85 to +1.19 µV at the crossings
+that ran, against −0.39 to +0.81 µV with the previous stage 1 of chop_amp,
+and well inside the design target of 10 µV. The one curvature run, at ff_rc_wcs, gives
+0.096 °C after the 25 °C trim at code 54, against 0.095 °C at the same code in
+the previous round, so the trim still has 9 codes (about 0.9 °C) of the 6-bit
+range left above that crossing for mismatch (design notes 4.7). The previous
+round gave code 5 at ss_rc_bcs, and that end has not been run again.
+
+3.1 OTA output range against the integrator swing
+-------------------------------------------------
+
+Integrator 1 swung from 0.44 to 2.44 V in the fast_hot conversion with MIM
+units of 45.6 µm, and from 0.60 to 2.03 V in ten-clock trials at fast_hot
+with the 50 µm units of this round (design notes 4.8). No conversion runs at
+the crossings. The ota_gain bench sweeps the OTA of integrator 1 open loop
+with its own bias and gives the output range over which its gain is at least
+70 dB, and the gain at 0.45 and 2.45 V, the ends of the widest swing seen in
+a conversion. No row binds these figures. The table below gives them, each
+from the run ``signoff sim benches/crossed.toml ota_gain --corner
+CROSSING``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 24 16 20 20
+
+   * - Crossing
+     - 70 dB output range
+     - Peak gain
+     - Gain at 0.45 V
+     - Gain at 2.45 V
+   * - ss_cold_high
+     - 0.33 to 2.64 V
+     - 82.4 dB
+     - 75.4 dB
+     - 74.5 dB
+   * - ff_hot_low
+     - 0.51 to 2.40 V
+     - 83.5 dB
+     - 60.6 dB
+     - 64.1 dB
+   * - ff_rc_wcs
+     - 0.33 to 2.64 V
+     - 82.2 dB
+     - 75.4 dB
+     - 74.4 dB
+   * - ff_rc_wcs_hot
+     - 0.49 to 2.66 V
+     - 83.4 dB
+     - 65.3 dB
+     - 75.5 dB
+   * - ss_rc_bcs
+     - 0.34 to 2.61 V
+     - 82.4 dB
+     - 76.8 dB
+     - 74.6 dB
+
+The locked corners give 0.39 to 2.64 V at tt, 0.32 to 2.62 V at slow_cold
+and 0.52 to 2.68 V at fast_hot (design notes 4.8). The 0.60 to 2.03 V swing
+of the ten-clock trials lies inside the 70 dB range at every crossing, with
+at least 0.09 V to spare at the low end and 0.37 V at the top, both at
+ff_hot_low. The 0.44 to 2.44 V swing of the old unit would not fit: at the
+hot crossings the range starts at 0.49 and 0.51 V, where the NMOS cascodes
+leave saturation as at fast_hot (design notes 4.8), and at ff_hot_low it
+ends at 2.40 V (section 4.3). The gain there falls to 60.6 dB at 0.45 V and
+64.1 dB at 2.45 V. The cold crossings keep 74 to 77 dB at both ends, with
+ranges from 0.33 or 0.34 V up to 2.61 to 2.64 V.
 
 4. Failures and solver stops
 ============================
 
-4.1 Comparator decision at ff_rc_wcs
-------------------------------------
+4.1 Whole-macro start-up on the 1 ms ramp at the cold crossings
+---------------------------------------------------------------
 
-At ff_rc_wcs the comparator bench kept bs high at the second strobe, whose
-input (o2 1 mV above VCM) calls for bs low. The measures of the third and
-fourth bs edges then found nothing, so the run printed no figure. The
-preamplifier gave about 4.7 mV between pa and pb, as at every other corner,
-and the same bench decided the fourth strobe, with the same input, correctly.
-At the failing strobe la and lb stood together at 0.79 V 1 ns after the
-strobe edge, so the solver had stepped over the start of the regeneration
-and gear had damped the unstable mode, as noted in design notes 1.9. The
-bench's maximum step is 0.5 µs.
+The startup_macro_slow bench stopped with "Timestep too small" on bias_ref's
+QA at the two crossings at 3.6 V and −40 °C, so its three rows have no
+figure there: at 233 µs at ss_cold_high (VDDA about 0.84 V) and at 180 µs at
+ff_rc_wcs (VDDA 0.65 V). ``signoff sim
+benches/crossed.toml startup_macro_slow --corner CROSSING`` repeats each
+stop. It passes at ff_hot_low, ff_rc_wcs_hot and ss_rc_bcs, and the 1 µs
+ramp of startup_macro passes at all five crossings.
 
-A copy of the bench with a 50 ns maximum step decided all four strobes right
-at every crossing and locked corner, as the table below shows. The same step
-also carries the bench through tt at −40 °C, where the 0.5 µs step stops with
-"Timestep too small" on bias_ref's QA at the second strobe. The bench has
-held its step to 50 ns since commit 9b2c23f, and the circuit needed no
-change. With the step of 0.5 µs, both failures come back with these
-commands:
-
-::
-
-    signoff sim benches/crossed.toml comparator --corner ff_rc_wcs
-    signoff sim benches/crossed.toml comparator --corner tt --at temp=-40
+Copies of the ff_rc_wcs deck, cut at 0.2 or 0.3 ms, gave the table below.
+None of the solver changes moved the stop by more than 2 µs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 36 36
+   :widths: 40 20 40
 
-   * - Corner
-     - 0.5 µs maximum step (bench)
-     - 50 ns maximum step
-   * - ff_rc_wcs
-     - 1 wrong decision
-     - 1.25 ns, 0 wrong, 7.8 s
-   * - tt at −40 °C
-     - stopped at 18 µs on bias_ref's QA
-     - 1.51 ns, 0 wrong, 9.5 s
-   * - ss_cold_high, ff_hot_low, ff_rc_wcs_hot, ss_rc_bcs
-     - 1.53, 2.43, 1.94 and 1.98 ns
-     - the same, 5.5 to 12.8 s
-   * - tt, slow_cold, fast_hot
-     - 1.80, 1.96 and 1.94 ns
-     - the same, 6.1 to 9.0 s
+   * - Change to the deck
+     - Stop
+     - State at the stop
+   * - none (0.5 µs maximum step)
+     - 179.9 µs
+     - VDDA 0.648 V, kick on (s 0.62 V, pb 0.7 mV, pc 0.4 mV), na 34 mV,
+       gn 0.18 V, 2.7 µV across R_B
+   * - 0.1 µs maximum step
+     - 180.1 µs
+     - the same
+   * - ``rshunt=1e12``
+     - 178.4 µs
+     - the same
+   * - ``method=trap``
+     - 177.9 µs
+     - the same
+   * - ``gmin=1e-15 abstol=1e-15``
+     - 180.0 µs
+     - the same
+
+A copy that saved every node shows what moves in the last 1.5 µs before
+the stop. The outputs of the level_up copies fall together as their latches
+resolve towards the safe state with VDDD absent (stp from 0.41 to 0.09 V,
+ph1 from 0.45 to 0.24 V), while phh, a crossed shifter, follows VDDA. In the
+same time bias_ref's core is still at picoamperes, its kick on: na rises from
+27 to 34 mV and the drop across R_B from 2.3 to 2.7 µV, no faster than the
+ramp. QA is the device that the solver names, but the fast event is the
+shifters' resolution. At ss_cold_high the stop falls at about 0.84 V of
+VDDA, where the shifters resolved at slow_cold when that corner still
+stopped, before the slow ramp's step was held to 0.5 µs (design notes 2.8).
+
+bias_ref alone passes the same 1 ms ramp at every crossing (startup bench,
+0 µs, with the sense node s no lower than +1.4 µV), and so do the 17 level_up
+and 6 level_static copies alone, each output loaded with 20 fF, at ff_rc_wcs:
+their outputs fall from 0.10 V at 175 µs to 0.1 µV at 185 µs, and the run
+ends cleanly. The stop therefore needs the shifters' edge together with the
+blocks that their outputs drive. The next trial adds those blocks to the
+shifters one at a time, starting with current_steer and sc_network, whose
+gates moved most in the last steps before the stop. No circuit change is
+proposed on this evidence: nothing floats, and the macro starts at the hot
+crossings and at ss_rc_bcs. The rows stay open at the two crossings at 3.6 V
+and −40 °C.
 
 4.2 Comparator power-up state
 -----------------------------
 
-At ss and bcs passives at −40 °C and 3.6 V, and at ff and wcs passives at
-−40 °C and 3.0 V, the operating point puts bs high. The bench counts bs edges
-from 7 µs and assumes that bs starts low, so the first high decision makes
-no edge and every delay reads one strobe period (10 µs). Every decision was
-right, and the SR latch held both states between strobes. Neither end is one
-of the crossings. The proposed mend is a first strobe at a known input ahead
-of the four measured ones in ``benches/comparator.sp``. A ``.nodeset`` of bs
-did not move the operating point. Both cases come back with these commands:
+The bench counts each delay from a strobe to the next crossing of bs, so a
+decision that leaves bs where it was reads as one strobe period. In the
+previous round bs powered up high at two ends that are not crossings: ss with
+bcs passives at −40 °C and 3.6 V, and ff with wcs passives at −40 °C and
+3.0 V. Rerun on this round's circuits, the first end still powers up high
+and reads 10001 ns with every decision right (the first crossing of bs
+comes at the second strobe, where bs first goes low), and the second now powers up low and reads
+1.59 ns with no wrong decision. The proposed mend is unchanged: a first
+strobe at a known input ahead of the four measured ones in
+``benches/comparator.sp``. The latch holds either state between strobes, so
+the circuit needs no change. Both ends come back with these commands:
 
 ::
 
-    signoff sim benches/crossed.toml comparator --corner ss_rc_bcs --at vdd=3.6
-    signoff sim benches/crossed.toml comparator --corner ff_rc_wcs --at vdd=3.0
+    signoff sim benches/crossed.toml comparator --corner ss_rc_bcs --at vdd=3.6 --out FOLDER
+    signoff sim benches/crossed.toml comparator --corner ff_rc_wcs --at vdd=3.0 --out FOLDER
 
-4.3 Whole-macro start-up
-------------------------
+4.3 OTA top end at ff_hot_low
+-----------------------------
 
-The startup_macro bench stopped with "Timestep too small" at every crossing,
-as at the locked corners (signoff/pending, design notes 2.3), so its three
-rows have no figure. ``signoff sim benches/crossed.toml startup_macro
---corner CROSSING`` repeats each stop. The table below gives the stops.
+No row binds it (section 3.1), but at ff_hot_low the OTA keeps 70 dB only up
+to 2.40 V and gives 64.1 dB at 2.45 V. A copy of the ota_gain deck with the
+mirror nodes measured shows the cause. XMPB3, the 1 µm by 4 µm diode that
+biases the PMOS cascodes, puts vbpc 1.27 V below VDDA at ff and 125 °C, so
+pb sits at 2.51 to 2.53 V with VDDA at 3.0 V. At 2.45 V of output XMPC2 has
+about 80 mV across it and is in triode. At ff_rc_wcs_hot, the same devices
+at 3.6 V, pb is 3.14 V and the gain is still 70.2 dB at 2.65 V, so the top
+end there is not set by the PMOS side. The top end is the same effect as the
+low end of design notes 4.8, on the PMOS side, with the least supply. A
+shorter or wider XMPB3 would lift pb, traded against the drain voltage of
+the mirror devices XMP1 and XMP2 (0.49 V at ff_hot_low). That change was not
+tried, and the circuits are unchanged.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 20 55
+4.4 Mended since the previous round
+-----------------------------------
 
-   * - Crossing
-     - Stop
-     - Device named
-   * - ss_cold_high
-     - 0.48 µs
-     - bias_ref's QA, 1 µs ramp
-   * - ff_hot_low
-     - 601 µs
-     - Q1 of dvbe_core, 1 µs ramp, while the 1 ms ramp is at 1.8 V
-   * - ff_rc_wcs
-     - 0.40 µs
-     - bias_ref's QA, 1 µs ramp
-   * - ff_rc_wcs_hot
-     - 480 µs
-     - bias_ref's QA, 1 ms ramp at 1.7 V
-   * - ss_rc_bcs
-     - 0.58 µs
-     - bias_ref's QA, 1 µs ramp
-
-At ff and 125 °C the 1 µs ramp passes and the run gets far into the 1 ms
-ramp. Those two partial runs print test_switch_closed = 1 for the 1 ms ramp.
-A rerun of the ff_hot_low deck with the test line written out shows that it
-comes from the measure and not from the switch. At 44 µs VDDA was 132 mV and
-test 112 mV, which is above half of VDDA but far below any threshold, and
-once VDDA passed 0.5 V test stayed below 0.01 mV. The measure should hold
-test against half of VDDA only above about 1 V of VDDA, or against the
-switch's threshold.
-
-4.4 Test-mode temperature
--------------------------
-
-The test-mode row is missed at every crossing but ss_rc_bcs, as at tt and
-fast_hot (signoff/pending, design notes 4.1), and ``signoff sim
-benches/crossed.toml test_mode --corner CROSSING`` repeats each figure. Two
-causes were found on copies of the bench.
-
-The first is in the evaluation, which takes the slope of V against ln I as
-n(T)·kT/q. The npn13G2 card has a reverse Early voltage VER of 5.3 V, so the
-base-emitter depletion charge raises qb as VBE rises, and the slope is
-larger by the factor 1/(1 − n·kT/q·(1 − VBE/PE)^(−ME)/(VER·q1)), about 0.5%
-at 25 °C. Q_CAL forced directly, with no switch, reads +1.47 °C at tt,
-+0.91 °C at slow_cold and +2.65 °C at fast_hot with the present evaluation.
-Self-heating is not the cause (the same with selft=0). With the card's
-factor in the evaluation (PE = 0.92 V, ME = 0.12, VER = 5.3 V, VBE from the
-3 µA point less the fitted series drop) the bare transistor reads −0.02 to
-+0.12 °C at every corner and crossing.
-
-The second is the collector-base switch path. Its resistance rises with
-current (951, 963 and 980 Ω at 1, 3 and 10 µA at tt, against 784 Ω flat in
-the emitter path), and the fit's linear term cannot take that. With the
-corrected evaluation the present switch reads −0.21 to −1.01 °C. Wider
-XMNB1 and XMNB2 cut this part nearly in proportion, and leakage rises with
-their junctions, as the table below shows (corrected evaluation in every
-column).
+The previous round, on the schematics of commit 5ebe707, left the failures
+below. Each is mended in the circuits or benches of this round.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 26 38 36
 
-   * - Figure
-     - XMNB1, XMNB2 4 µm (now)
-     - 8 µm
-     - 16 µm
-   * - Q_CAL error, worst of 3 locked corners and 5 crossings
-     - −1.01 °C (ff_hot_low)
-     - −0.44 °C (ff_hot_low)
-     - −0.19 °C (slow_cold)
-   * - Q_CAL error at tt
-     - −0.51 °C
-     - −0.25 °C
-     - −0.13 °C
-   * - test_leakage at fast_hot
-     - 0.0137%
-     - 0.0240%
-     - 0.0454%
-
-The proposed mend is the card's factor in the evaluation of
-``benches/test_mode.sp`` with XMNB1 and XMNB2 at 8 µm (w=8u l=0.5u,
-as=ad=2.32p, ps=pd=16.58u), which meets ±0.5 °C everywhere and keeps the
-leakage at half its row, though above the plan's 0.02% share. Widening only
-the inner device to 16 µm left −0.58 °C at ff_hot_low and still raised the
-leakage to 0.029%, because the middle node's junction leaks to the pin
-through the outer device.
+   * - Failure then
+     - Mend
+     - Now
+   * - One wrong decision of the comparator at ff_rc_wcs, and a stop on
+       bias_ref's QA at tt and −40 °C. Gear stepped over the start of the
+       regeneration with the bench's 0.5 µs maximum step.
+     - The comparator bench holds its step to 50 ns (commit 9b2c23f).
+     - No wrong decision at any crossing; 1.28 ns at ff_rc_wcs and 1.56 ns
+       at tt and −40 °C (``--corner tt --at temp=-40``).
+   * - startup_macro stopped on the solver at every crossing, at 0.40 to
+       0.58 µs on the 1 µs ramp at −40 °C and at 480 to 601 µs on the 1 ms
+       ramp at 125 °C.
+     - Each ramp has its own bench, both with trtol 1, and the 1 ms ramp
+       holds its step to 0.5 µs. Each base switch of dem_switch has a PMOS
+       partner, and bias_ref's sense node a MIM to VDDA (design notes 2.7
+       and 2.8).
+     - The 1 µs ramp passes at every crossing and the 1 ms ramp at three of
+       five (section 4.1).
+   * - test_switch_closed read 1 on the 1 ms ramp at 125 °C, with VDDA below
+       0.2 V.
+     - An NMOS in test_switch holds en low whenever enb is high (design
+       notes 2.8).
+     - 0 on both ramps at every crossing that ran through.
+   * - Q_CAL temperature +0.66 to +2.06 °C at four crossings, from the
+       evaluation's missing reverse-Early factor and the rising resistance
+       of the collector-base switches.
+     - The evaluation takes the card's factor (commit 9b2c23f), and XMNB1
+       and XMNB2 are 8 µm wide (design notes 4.1).
+     - −0.12 to −0.44 °C, met at every crossing. The leakage of the wider
+       switches is 0.0222% and 0.0240% at the hot crossings, against 0.0127%
+       and 0.0137% before, as the switch study of the previous round gave
+       (0.0240% at fast_hot).
 
 5. Reproduction
 ===============
 
-The runs were made in a clone of the project after ``make gates``, two at a
-time at most. Each ``signoff sim`` of a bench empties
-``build/signoff/crossed.sim.BENCH``, so two runs of the same bench must not
-run side by side. The commands are:
+The runs were made in the project's working tree on commit e785604, after
+``make layout gates``, two at a time at most. Each run had its own output
+folder, so two runs of one bench could go side by side. The commands are:
 
 ::
 
-    signoff sim benches/crossed.toml BENCH --corner CROSSING
-    signoff sim benches/crossed.toml offset --corner CROSSING --samples 0
-    signoff sim benches/crossed.toml stability --corner ff_rc_wcs --at temp=125 --at vdd=3.0
+    signoff sim benches/crossed.toml BENCH --corner CROSSING --out FOLDER
+    signoff sim benches/crossed.toml offset --corner CROSSING --samples 0 --out FOLDER
+    signoff sim benches/crossed.toml comparator --corner ss_rc_bcs --at vdd=3.6 --out FOLDER
 
-The second form was used for the offset bench, and the third, with each
-bench and end, for the checks of section 1.
+The first form was used for every bench but offset, the second for offset,
+and the third, with each end, for the comparator checks of sections 4.2 and
+4.4. Those three checks took 12 to 13 s each.
 
-The trials of section 4 were copies of a bench run with ``signoff sim``
-from a copy of the configuration, or copies of the deck that ``signoff sim``
-leaves in ``build/signoff/crossed.sim.BENCH/spec/BENCH/CROSSING``, rerun
-with ``ngspice -b`` after the one change named.
+The trials of section 4 were copies of the deck that ``signoff sim`` leaves
+in ``FOLDER/spec/BENCH/CROSSING``, rerun there with ``ngspice -b`` and
+``SPICE_USERINIT_DIR`` set to the run's ``FOLDER/spice``, after the one change
+named. Each trial deck took 4 to 48 s.
 
 The table below gives the wall time of each run in seconds, on a machine
-loaded by other work. The CPU time of each run over 5 s was within 16% of it.
+loaded by other work. The runs left for the next round are those of the
+supply bench, of curvature at four crossings and of offset at ss_rc_bcs; they
+come back with the first two commands, at about 3, 15 and 7 minutes a run.
 
 .. list-table::
    :header-rows: 1
@@ -484,50 +578,74 @@ loaded by other work. The CPU time of each run over 5 s was within 16% of it.
      - ff_rc_wcs_hot
      - ss_rc_bcs
    * - startup
-     - 30
-     - 6
-     - 22
-     - 6
-     - 32
+     - 10
+     - 5
+     - 13
+     - 5
+     - 16
    * - stability
-     - 226
-     - 144
-     - 201
-     - 179
-     - 261
+     - 230
+     - 202
+     - 214
+     - 220
+     - 268
    * - offset
-     - 269
-     - 175
-     - 262
-     - 240
-     - 337
-   * - leakage, test_mode, level_shift
-     - 2, 2, 4
-     - 2, 2, 3
-     - 2, 2, 3
-     - 2, 2, 3
-     - 2, 2, 4
+     - 406
+     - 435
+     - 495
+     - 446
+     - not run
+   * - leakage
+     - 2
+     - 2
+     - 1
+     - 2
+     - 1
+   * - test_mode
+     - 2
+     - 2
+     - 2
+     - 3
+     - 2
+   * - level_shift
+     - 3
+     - 4
+     - 3
+     - 2
+     - 4
    * - comparator
-     - 18
+     - 15
+     - 11
      - 12
      - 10
-     - 9
-     - 14
+     - 11
+   * - ota_gain
+     - 29
+     - 24
+     - 26
+     - 24
+     - 24
    * - supply
-     - 174
-     - 166
-     - 126
-     - 107
-     - 130
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - curvature
-     - 1076
-     - 954
-     - 870
-     - 855
-     - 823
+     - not run
+     - not run
+     - 1291
+     - not run
+     - not run
    * - startup_macro
-     - 60
-     - 120
-     - 33
-     - 79
+     - 57
+     - 40
+     - 67
      - 47
+     - 66
+   * - startup_macro_slow
+     - 47
+     - 75
+     - 34
+     - 72
+     - 226

@@ -41,49 +41,57 @@ the other blocks are schematics. The netlist column says which a figure
 comes from. No figure comes from the model, which is not built. Rows without
 a figure are on the pending list, `signoff/pending`, with their reasons.
 
-The figures come from `.ci/run` on a clean clone of commit 9b2c23f, which ran
-`signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on
-`signoff/sauts.toml` in 98 minutes on 8 cores. The macro's run ended SIGNOFF
-FAIL, because amp_offset failed on the first samples drawn with the extracted
-core and was not yet on the pending list. It is now, with its figures, and
-every other failure of that run was on the list.
+The figures of the conversion (bitstream, reading, reading_ends and
+supply_current) come from `signoff sim signoff/sauts.toml system` on a clean
+clone of commit ecf5b04, five conversions side by side on 8 cores. The other
+figures come from `.ci/run` on a clean clone of commit e785604, which has the
+same circuits and benches but for the corners that the conversion bench puts
+after each strobe rise. That run took 79 minutes on 8 cores, with two other
+jobs beside it. `signoff/core.toml` ended SIGNOFF PASS, and the macro ended
+SIGNOFF FAIL only because its tt conversions at −40 and 125 °C stopped on the
+solver about 30 ns after a strobe rise (design notes 1.16), which left
+reading_ends without a figure. Every other failure was on the pending list.
 
 | Row | Limit | Figure | Corners | Netlist |
 |---|---|---|---|---|
-| curvature | ±0.4 °C | 0.029 °C peak after the trim at 25 °C (code 32) | tt | extracted core, schematics elsewhere |
-| amp_offset | ±30 µV, 3σ | −44.8 to +31.3 µV (mean ± 3σ of 20 fixed-seed samples), two samples at −31.9 and −51.6 µV (design notes 4.5) | pending | extracted core, schematics elsewhere |
+| curvature | ±0.4 °C | 0.031 °C peak after the trim at 25 °C (code 32) | tt | extracted core, schematics elsewhere |
+| amp_offset | ±30 µV, 3σ | −1.27 to +1.47 µV (mean ± 3σ of 20 fixed-seed samples) | tt | extracted core, schematics elsewhere |
 | supply_sensitivity | 0.5 °C/V | 0.088 °C/V | tt | extracted core, schematics elsewhere |
-| test_leakage | 0.05% | 0.0137% | fast_hot | schematics |
-| stability | ≥ 45° | 48.7° least (the vcm buffer at slow_cold) | tt, slow_cold, fast_hot | extracted core, schematics elsewhere |
+| test_leakage | 0.05% | 0.024% | fast_hot | schematics |
+| stability | ≥ 45° | 50.7° least (the vb0 buffer at fast_hot) | tt, slow_cold, fast_hot | extracted core, schematics elsewhere |
 | startup | 100 µs | 0 µs for 1 µs and 1 ms ramps (bias_ref is up before VDDA reaches 95%) | tt, slow_cold, fast_hot | schematics |
-| bitstream | ±0.0005 | −0.00076 at tt, −0.00077 at slow_cold, −0.00105 at fast_hot (section 4) | pending | extracted core, schematics elsewhere |
-| reading | ±1.0 °C at 25 °C | −0.55 °C (TEMP 24.445 °C, trim code 32) | tt | extracted core, schematics elsewhere |
-| reading_ends | ±1.0 °C | −0.55 °C at −40 °C, −0.93 °C at 125 °C | tt | extracted core, schematics elsewhere |
-| supply_current | 80 µA | 44.9 µA | tt | extracted core, schematics elsewhere |
+| bitstream | ±0.0005 | +0.000023 at tt, −0.000044 at slow_cold; fast_hot stopped on the solver at 12.57 ms, and ran whole at +0.000016 in the CI run of e785604 (section 4) | pending at fast_hot | extracted core, schematics elsewhere |
+| reading | ±1.0 °C at 25 °C | +0.04 °C (TEMP 25.039 °C, trim code 32) | tt | extracted core, schematics elsewhere |
+| reading_ends | ±1.0 °C | −0.01 °C at −40 °C, −0.02 °C at 125 °C | tt | extracted core, schematics elsewhere |
+| supply_current | 80 µA | 45.7 µA | tt | extracted core, schematics elsewhere |
 | model_agreement, trim_error and the stretch rows | see the limits file | none yet | pending: the model is not built | none |
 | logic_reset | 0 | 0 unknown outputs, RTL and gate netlist | no corner | RTL and gate netlist |
 | logic_bench, setup_slack, hold_slack, route_violations | see the limits file | none yet | pending: the testbench is not yet around the model, and the flow script is not built | none |
 
-The project adds rows of its own for the whole-macro start-up with VDDD
-absent, for the safe state of `level_up` (3.2e-7 V at worst, at fast_hot,
-against 0.3 V), for the comparator (a longest decision of 2.05 ns against
-5 ns and no wrong decision at ±1 mV, at tt, slow_cold and fast_hot) and for
-the test mode, all from the same CI run on schematics. The whole-macro start-up still stops on the solver and has no
-figure. The test mode reads Q_CAL's temperature −0.47 to −0.64 °C off across
-the corners against a bound of ±0.5 °C, because the collector-base switch's
-resistance rises with current (design notes 4.1). Both are on the pending
-list.
+The project adds rows of its own, all met in the same CI run on schematics:
 
-Two records outside CI hold the corners and the mismatch. Each block's
-shortest bench was run at four crossed corners on the schematics of commit
-5ebe707 (`doc/results/crossed_corners.rst`):
-the comparator bench's step is now 50 ns after one wrong decision at ff with
-wcs passives, and the test mode and the whole-macro start-up failed as at the
-locked corners. `make mismatch` trims 20 fixed-seed mismatch samples of the
-front end at 25 °C and reads −0.33 to +0.18 °C at −40 °C and −0.51 to
-+0.66 °C at 125 °C (mean ± 3σ, extracted core of commit 0baa68f, schematics
-elsewhere; `doc/results/mismatch.rst`). Its trim codes run from 16 to 61, so the 6-bit
-range does not cover 3σ of mismatch with the corners (design notes 4.7).
+| Row | Limit | Figure |
+|---|---|---|
+| startup_macro, startup_macro_slow | 100 µs | 0 µs on the 1 µs and the 1 ms ramp of the whole analog part with VDDD absent, at tt, slow_cold and fast_hot |
+| qcal_reverse_vbe, qcal_reverse_vbe_slow | 1.6 V | 0.79 mV and 0.78 mV at worst |
+| test_switch_power_up, test_switch_power_up_slow | 0 | 0 on both ramps |
+| level_up_safe_state | 0.3 V | 0.32 µV at worst (fast_hot) |
+| comparator_delay | 5 ns | 2.05 ns at worst (slow_cold) |
+| comparator_decisions | 0 | 0 of four at ±1 mV |
+| test_mode_temperature | ±0.5 °C | −0.25, −0.35 and −0.17 °C at tt, slow_cold and fast_hot |
+
+Two records outside CI hold the crossed corners and the mismatch. Each
+block's shortest bench was run at five crossed corners on the circuits of
+commit e785604 (`doc/results/crossed_corners.rst`). Every row that ran was
+met there, except that the 1 ms ramp of the whole analog part stopped on the
+solver at the two crossings at −40 °C and 3.6 V. The supply bench, the
+curvature bench at four crossings and the offset bench at one were not run.
+`make mismatch` trims 20 fixed-seed mismatch samples of the front end at
+25 °C. On commit 0baa68f it read −0.33 to +0.18 °C at −40 °C and −0.51 to
++0.66 °C at 125 °C (mean ± 3σ, `doc/results/mismatch.rst`), with trim codes
+from 16 to 61, so the 6-bit range did not cover 3σ of mismatch with the
+corners (design notes 4.7). It has not been rerun on the circuits of this
+round, whose chop_amp and vbe_amp have smaller raw offsets.
 
 The reading scale in `rtl/sauts_pkg.sv` is A = 748.396 K and B = −278.818 °C,
 from a least-squares line through the DC ratio at tt, trim code 32, −40 to
@@ -111,8 +119,9 @@ bench that holds the core reads its extracted netlist (`make test` runs it).
 
 Other targets: `make BENCH CORNER=tt` runs one bench at one corner (BENCH is
 one of system, curvature, supply, offset, leakage, stability, startup,
-startup_macro, test_mode, level_shift and comparator), `make mismatch` runs
-the front-end mismatch study (about 65 minutes on two threads), `make gates` writes the gate
+startup_macro, startup_macro_slow, test_mode, level_shift, comparator and
+ota_gain), `make mismatch` runs the front-end mismatch study (about 65
+minutes on two threads), `make gates` writes the gate
 netlist to `build/logic/`, `make layout-plot` redraws the layout plot, `make
 signoff` runs the sign-off of the drawn core and then of the macro, and `make
 alpha-study` records the residual curvature at α = 47/3, 48/3 and 49/3 in
@@ -145,43 +154,55 @@ aids:
 - CLK has no source impedance. It is an event port of `sauts`, fed by a
   d_osc, and never enters the analog domain. A clock bridged from an analog
   source would add about 19 time points at each of its 33,000 edges.
-- Each CLK edge on which the logic can move an output (ticks 0, 1, 30, 31, 32,
-  33, 60, 62 and 63 of every modulator clock, read from `rtl/sauts_pkg.sv`) is
-  bracketed by the corners of a PWL source on an unloaded node, 1 ns before
-  and 3 ns after the edge, and each strobe rise has one more corner 10 ns
-  after it, while the comparator's latch decides. ngspice gives a bridge's ramp none of the care it
-  gives a source's corner, and without the brackets every bridge edge into the
+- Each CLK edge on which the logic can move an output (ticks 0, 30, 31, 32,
+  62 and 63 of every modulator clock, read from `rtl/sauts_pkg.sv`) gets a
+  corner of a PWL source on an unloaded node 1 ns before the edge, and each
+  strobe rise gets one more corner 10 ns after it, while the comparator's
+  latch decides. ngspice gives a bridge's ramp none of the care it gives a
+  source's corner, and without these corners every bridge edge into the
   macro stopped the solver (design notes 1.4).
 
-sauts_analog has 722 kit devices. The solver options (gear, reltol 1e-3,
-2 µs maximum step) were chosen on two-clock trials: an edge time then costs
-about 50 accepted time points, and trap, though faster, rings in the static
+The conversion runs with gear, reltol 1e-3, trtol 14 (given to XSPICE as
+xtrtol) and a 2 µs maximum step, and the logic's bridges make 0.3 ns edges.
+These were chosen on ten-clock trials at tt (design notes 1.14). Ten clocks
+took 6,049 accepted time points with nine edge times a clock and the
+previous options, 4,494 with six edge times, and 3,390 with these options on
+the circuits of this round, with the same supply current and integrator
+swings within a few mV. KLU was tried and stopped on a singular matrix at two of five runs
+of the DC ratio, so it is not used. trap, though faster, rings in the static
 states of the DC ratio (design notes 1.5).
 
-The table below gives the system runs of the clean-clone sign-off of
-9b2c23f (extracted core, schematics elsewhere), five side by side with the
-rest of the sign-off on 8 cores. The same
-five runs outside the sign-off (design notes 1.13) gave the same figures to
-the time point.
+The table below gives the five conversions of `signoff sim
+signoff/sauts.toml system` on a clean clone of commit ecf5b04 (extracted
+core, schematics elsewhere), side by side on 8 cores, with two conversions
+of another run beside them for the first few minutes. sauts_analog has 735
+kit devices.
 
 | Run | Result | Accepted, rejected time points | CPU time |
 |---|---|---|---|
-| tt | TEMP 24.445 °C (−0.55 °C), bitstream mean 0.4052204 against a DC ratio of 0.4059854 (−0.00076), 44.9 µA, integrator 1 from 0.52 to 2.15 V, integrator 2 from 0.73 to 1.79 V | 119,409, 21,481 | 4357 s |
-| tt at −40 °C | TEMP −40.547 °C (−0.55 °C), bitstream −0.00069 from the DC ratio of 0.3190675, 35.6 µA | 119,550, 20,365 | 4309 s |
-| tt at 125 °C | TEMP 124.070 °C (−0.93 °C), bitstream −0.00123 from the DC ratio of 0.5395653, 58.9 µA | 119,907, 18,636 | 4337 s |
-| slow_cold | TEMP −41.453 °C (−1.45 °C, of which −0.88 °C is the DC ratio's own reading error at this corner), bitstream −0.00077 from the DC ratio of 0.3179353, 31.9 µA | 116,072, 17,655 | 4229 s |
-| fast_hot | TEMP 125.703 °C (+0.70 °C, with +1.49 °C from the DC ratio's own reading error), bitstream −0.00105 from the DC ratio of 0.5415704, 66.0 µA, integrator 1 from 0.44 to 2.44 V | 126,669, 22,097 | 4602 s |
+| tt | TEMP 25.039 °C (+0.04 °C), bitstream mean against a DC ratio of 0.4059848: +0.000023, 45.7 µA, integrator 1 from 0.56 to 1.93 V, integrator 2 from 0.86 to 1.69 V | 70,124, 11,028 | 3282 s |
+| tt at −40 °C | TEMP −40.008 °C (−0.01 °C), bitstream +0.000036 from the DC ratio of 0.3190649, 36.2 µA, integrator 1 from 0.50 to 1.84 V | 69,944, 10,826 | 3224 s |
+| tt at 125 °C | TEMP 124.977 °C (−0.02 °C), bitstream −0.000033 from the DC ratio of 0.5395799, 60.1 µA, integrator 1 from 0.56 to 1.95 V | 70,019, 10,068 | 3091 s |
+| slow_cold | TEMP −40.914 °C (−0.91 °C, of which −0.88 °C is the DC ratio's own reading error at this corner), bitstream −0.000044 from the DC ratio of 0.3179335, 32.5 µA | 67,622, 10,192 | 3179 s |
+| fast_hot | stopped at 12.568 ms on "Timestep too small", naming bias_ref's QA | none | none |
 
-Every conversion runs whole since the comparator's inner nodes and level_up's
-x and xb got their wire loads (design notes 1.11). Earlier runs stopped on
-"Timestep too small" within a few ns of a strobe rise. The bitstream row is
-missed on the low side at every corner. Its cause is a charge loss of I_PTAT
-each time the steering sends it into integrator 1, whose input moves 56 mV
-with the steering (design notes 1.12). A whole tt conversion outside CI with four times the OTA bias
-(extracted core, design notes 1.12) gave −0.00046, and that change is not yet
-in the circuits. One conversion takes
-70 to 75 minutes of CPU under that load, over the 60 minutes that the plan
-allows.
+The CI run of e785604, whose bench had one corner 10 ns after each strobe
+rise, ran tt, slow_cold and fast_hot whole with the same bits at tt and
+slow_cold. Its fast_hot conversion read TEMP 126.516 °C (+1.52 °C, of which
++1.51 °C is the DC ratio's own reading error at that corner), a bitstream of
++0.000016 from the DC ratio of 0.5415904, 67.3 µA and integrator 1 from 0.39
+to 2.09 V, in 69,663 accepted and 12,527 rejected time points and 3146 s.
+Its tt conversions at −40 and 125 °C stopped about 30 ns after a strobe
+rise, and the corners after each strobe rise of ecf5b04 took them through
+but moved the fast_hot stop in its place (design notes 1.16).
+
+The charge loss of I_PTAT at each entry into integrator 1, which held the
+bitstream 0.0007 to 0.0012 low in the previous round, is gone with the
+common-gate output of chop_amp (design notes 1.15), and every conversion
+that ran meets the bitstream row with room: the largest error is 4.4e-5
+against 5e-4. A conversion takes 51 to 55 minutes of CPU (3091 to 3282 s)
+with five side by side, down from 70 to 77, but over the 40 minutes aimed at
+and the 50 allowed, and the clean-clone CI run of e785604 took 79 minutes.
 
 ## 5. Drawn core
 
@@ -200,8 +221,9 @@ at each end. The core is 195 µm by 332 µm (64,781 µm²).
 self-heating, so the simulation netlist adds `selft=0` to each, as in the
 schematic (design notes 5.1). `signoff/core.toml` holds the core alone. The
 table below gives its rows from `signoff run signoff/core.toml` on the
-extracted core in the clean-clone CI run of 9b2c23f, which ended SIGNOFF PASS
-with zero DRC errors, an LVS match and its planted fault caught.
+extracted core in the clean-clone CI run of e785604, which ended SIGNOFF PASS
+with zero DRC errors, an LVS match and its planted fault caught. The core has
+not changed since 9b2c23f, and the figures are the same.
 
 | Row | Limit | Figure | Corners | Netlist |
 |---|---|---|---|---|
