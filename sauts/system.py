@@ -19,7 +19,7 @@ SETTLE_S = 10e-6
 TRIM_CODE = 32
 MAX_STEP_S = 2e-6
 # Wall-clock limit of one conversion, with five running side by side in CI
-CONVERSION_MINUTES = 70
+CONVERSION_MINUTES = 80
 
 # Corners of the breakpoint source, before and after each CLK edge that can
 # move a logic output (None: no corner after)
