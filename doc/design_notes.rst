@@ -595,8 +595,9 @@ of 1.6 to 1.9. The bench now puts corners 3, 10, 20, 30 and 40 ns after each
 strobe rise, so the step stays small while the latch decides and s2
 settles, at a cost of a few time points a clock. With them the
 conversions of commit ecf5b04 ran whole at tt, at −40 and 125 °C and at
-slow_cold, and fast_hot, which had run whole before, stopped at 12.568 ms
-the same way, again naming QA. As in 1.10, each change of the corners moves
+slow_cold, in 3091 to 3282 s of CPU each with five side by side, and
+fast_hot, which had run whole before, stopped at 12.568 ms the same way,
+again naming QA. As in 1.10, each change of the corners moves
 a stop rather than removing it, so the bitstream row stays pending at
 fast_hot. The next candidates are those of 1.11, the comparator's and the
 strobe shifter's inner nodes, whose switching sets the step the solver

@@ -17,7 +17,9 @@ corners are unchanged. VDDD follows the MOS corner as in the locked corners,
 
 This round used the circuits and benches of commit e785604: the drawn core
 as its extraction, as in the macro's configuration, and every other block as
-a schematic with its wire loads. The previous round ran the schematics of
+a schematic with its wire loads. The supply bench at the five crossings and
+the offset bench at ss_rc_bcs were run later, from commit 231d05b, whose
+circuits and benches other than the system bench are those of e785604. The previous round ran the schematics of
 commit 5ebe707. Its failures that have since been mended are kept in
 section 4.4.
 
@@ -169,9 +171,9 @@ sauts_analog, so every block is in them as well.
      - leakage, test_mode, and its power-up state in startup_macro and
        startup_macro_slow
 
-Two benches were not run. The system bench, one whole conversion, takes about
-45 minutes of CPU at each corner with this round's options (design notes
-1.14), so the switching of current_steer and
+Two benches were not run. The system bench, one whole conversion, takes 51
+to 55 minutes of CPU at each corner with this round's options (design
+notes 1.16), so the switching of current_steer and
 sc_network, the OTAs in switched integrators and the comparator inside the
 modulator are covered by the locked corners alone. No shorter bench switches
 the steering or the capacitors. The logic bench has no analog corner.
@@ -221,7 +223,7 @@ is a run left for the next round (section 5).
      - +1.19 µV, met
      - +0.85 µV, met
      - +1.10 µV, met
-     - not run
+     - +1.46 µV, met
    * - Off-switch leakage (test_leakage, bench leakage)
      - ≤ 0.05%
      - 0.0000018%, met
@@ -231,11 +233,11 @@ is a run left for the next round (section 5).
      - 0.0000008%, met
    * - Supply sensitivity (supply_sensitivity, bench supply)
      - ≤ 0.5 °C/V
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 0.073 °C/V, met
+     - 0.107 °C/V, met
+     - 0.073 °C/V, met
+     - 0.105 °C/V, met
+     - 0.074 °C/V, met
    * - Residual curvature after the 25 °C trim (curvature, bench curvature)
      - ≤ 0.4 °C
      - not run
@@ -594,7 +596,7 @@ come back with the first two commands, at about 3, 15 and 7 minutes a run.
      - 435
      - 495
      - 446
-     - not run
+     - 372
    * - leakage
      - 2
      - 2
@@ -626,11 +628,11 @@ come back with the first two commands, at about 3, 15 and 7 minutes a run.
      - 24
      - 24
    * - supply
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 161
+     - 149
+     - 170
+     - 150
+     - 172
    * - curvature
      - not run
      - not run
