@@ -17,8 +17,9 @@ corners are unchanged. VDDD follows the MOS corner as in the locked corners,
 
 This round used the circuits and benches of commit e785604: the drawn core
 as its extraction, as in the macro's configuration, and every other block as
-a schematic with its wire loads. The supply bench at the five crossings and
-the offset bench at ss_rc_bcs were run later, from commit 231d05b, whose
+a schematic with its wire loads. The supply bench at the five crossings, the
+curvature bench at four and the offset bench at ss_rc_bcs were run later,
+from commit 231d05b, whose
 circuits and benches other than the system bench are those of e785604. The previous round ran the schematics of
 commit 5ebe707. Its failures that have since been mended are kept in
 section 4.4.
@@ -189,8 +190,7 @@ section 5 gives the commands and the wall time of every run. The curvature
 and supply rows are set at tt and the leakage row at fast_hot, so at the
 crossings they are held to the same limit as a check and bind nothing. The
 offset bench ran without mismatch (``--samples 0``), so its figure is the
-systematic residual alone and not the row's 3σ. A cell that reads "not run"
-is a run left for the next round (section 5).
+systematic residual alone and not the row's 3σ.
 
 .. list-table::
    :header-rows: 1
@@ -240,11 +240,11 @@ is a run left for the next round (section 5).
      - 0.074 °C/V, met
    * - Residual curvature after the 25 °C trim (curvature, bench curvature)
      - ≤ 0.4 °C
-     - not run
-     - not run
+     - 0.034 °C, code 18, met
+     - 0.086 °C, code 41, met
      - 0.096 °C, code 54, met
-     - not run
-     - not run
+     - 0.096 °C, code 54, met
+     - 0.079 °C, code 5, met
    * - Longest decision (comparator_delay, bench comparator)
      - ≤ 5 ns
      - 1.58 ns, met
@@ -565,9 +565,7 @@ in ``FOLDER/spec/BENCH/CROSSING``, rerun there with ``ngspice -b`` and
 named. Each trial deck took 4 to 48 s.
 
 The table below gives the wall time of each run in seconds, on a machine
-loaded by other work. The runs left for the next round are those of the
-supply bench, of curvature at four crossings and of offset at ss_rc_bcs; they
-come back with the first two commands, at about 3, 15 and 7 minutes a run.
+loaded by other work.
 
 .. list-table::
    :header-rows: 1
@@ -634,11 +632,11 @@ come back with the first two commands, at about 3, 15 and 7 minutes a run.
      - 150
      - 172
    * - curvature
-     - not run
-     - not run
+     - 1111
+     - 1107
      - 1291
-     - not run
-     - not run
+     - 1136
+     - 1110
    * - startup_macro
      - 57
      - 40
