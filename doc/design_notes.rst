@@ -910,7 +910,8 @@ R2). vbe_amp's stage 1 now has the longer sinks and the wider pair of
 chop_amp (4.5), which cuts its raw offset at the source, but the study has not
 been rerun on the circuits of this round, so the spread of codes and the
 largest contributor are not measured yet. The crossed-corner record of
-commit e785604 confirms code 54 at ff_rc_wcs. The range is not widened yet.
+commit e785604 gives codes 5 to 54 across the crossings. The range is not
+widened yet.
 
 The same runs found that the DC ratio taken as the mean of the per-state
 ratios keeps the square of chop_amp's unchopped offset once mismatch is on,
