@@ -31,7 +31,7 @@ Xdem     vdda vssa u0 u1 u2 u3 e1 e2 b1 b2 r1 r3 usel0 usel1 usel2 usel3 usel0b 
 Vdvbe_p  ea e1 dc 0 ac 0
 Vdvbe_n  eb e2 dc 0 ac 0 180
 Xchop    vdda vssa ib_chop ea eb phh phhb phl phlb r1 ip ipq chop_amp
-Xtrim    vssa itrim vbe tap lo lo lo lo lo hi hi hi hi hi hi lo trim_ladder
+Xtrim    vssa itrim vbe tap lo lo lo hi hi hi hi hi lo trim_ladder
 Vvbe     tapx tap dc 0 ac 0
 Xvbe     vdda vssa ib_vbe tapx fb phl phlb in inq vbe_amp
 Vvbe_out fb r2t dc 0 ac 0

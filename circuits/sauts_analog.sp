@@ -21,8 +21,8 @@ Xcore      vssa vb0 ibu u0 u1 u2 u3 e1 e2 b1 b2 r1 r3 r2t vbe cal_b cal_e dvbe_c
 Xdem       vdda vssa u0 u1 u2 u3 e1 e2 b1 b2 r1 r3 usel0 usel1 usel2 usel3 usel0b usel1b usel2b usel3b
 +          phh phhb dem_switch
 Xchop      vdda vssa ib_chop e1 e2 phh phhb phl phlb r1 ip ipq chop_amp
-Xtrim      vssa itrim vbe tap trim0 trim1 trim2 trim3 trim4 trim5 trim0b trim1b trim2b trim3b trim4b
-+          trim5b trim_ladder
+* the coarse switches close on trim3b to trim5b, so trim3 to trim5 drive only their wire
+Xtrim      vssa itrim vbe tap trim0 trim1 trim2 trim0b trim1b trim2b trim3b trim4b trim5b trim_ladder
 Xvbe       vdda vssa ib_vbe tap r2t phl phlb in inq vbe_amp
 
 * ----------------------------------------------------------------------------

@@ -7,38 +7,38 @@
 * ----------------------------------------------------------------------------
 * C1, 16 units from s1 to o1
 * ----------------------------------------------------------------------------
-* 50 um units, about 3.7 pF. Every capacitor of the loop is one unit or a
-* count of units, so the unit sets the swings and not the decisions, and at
-* this size integrator 1 stays inside the OTA's 70 dB range at fast_hot.
-XC1_1   s1    o1    cap_cmim w=50u l=50u
-XC1_2   s1    o1    cap_cmim w=50u l=50u
-XC1_3   s1    o1    cap_cmim w=50u l=50u
-XC1_4   s1    o1    cap_cmim w=50u l=50u
-XC1_5   s1    o1    cap_cmim w=50u l=50u
-XC1_6   s1    o1    cap_cmim w=50u l=50u
-XC1_7   s1    o1    cap_cmim w=50u l=50u
-XC1_8   s1    o1    cap_cmim w=50u l=50u
-XC1_9   s1    o1    cap_cmim w=50u l=50u
-XC1_10  s1    o1    cap_cmim w=50u l=50u
-XC1_11  s1    o1    cap_cmim w=50u l=50u
-XC1_12  s1    o1    cap_cmim w=50u l=50u
-XC1_13  s1    o1    cap_cmim w=50u l=50u
-XC1_14  s1    o1    cap_cmim w=50u l=50u
-XC1_15  s1    o1    cap_cmim w=50u l=50u
-XC1_16  s1    o1    cap_cmim w=50u l=50u
+* 60 um units, about 5.4 pF. Every capacitor of the loop is one unit or a
+* count of units, so the unit sets the swings and not the decisions. At this
+* size integrator 1 stays about 0.1 V inside the OTA's 70 dB range at fast_hot.
+XC1_1   s1    o1    cap_cmim w=60u l=60u
+XC1_2   s1    o1    cap_cmim w=60u l=60u
+XC1_3   s1    o1    cap_cmim w=60u l=60u
+XC1_4   s1    o1    cap_cmim w=60u l=60u
+XC1_5   s1    o1    cap_cmim w=60u l=60u
+XC1_6   s1    o1    cap_cmim w=60u l=60u
+XC1_7   s1    o1    cap_cmim w=60u l=60u
+XC1_8   s1    o1    cap_cmim w=60u l=60u
+XC1_9   s1    o1    cap_cmim w=60u l=60u
+XC1_10  s1    o1    cap_cmim w=60u l=60u
+XC1_11  s1    o1    cap_cmim w=60u l=60u
+XC1_12  s1    o1    cap_cmim w=60u l=60u
+XC1_13  s1    o1    cap_cmim w=60u l=60u
+XC1_14  s1    o1    cap_cmim w=60u l=60u
+XC1_15  s1    o1    cap_cmim w=60u l=60u
+XC1_16  s1    o1    cap_cmim w=60u l=60u
 
 * ----------------------------------------------------------------------------
-* C3, about 11 pF from s2 to o2
+* C3, about 16 pF from s2 to o2
 * ----------------------------------------------------------------------------
-XC3_1   s2    o2    cap_cmim w=50u l=50u
-XC3_2   s2    o2    cap_cmim w=50u l=50u
-XC3_3   s2    o2    cap_cmim w=50u l=50u
+XC3_1   s2    o2    cap_cmim w=60u l=60u
+XC3_2   s2    o2    cap_cmim w=60u l=60u
+XC3_3   s2    o2    cap_cmim w=60u l=60u
 
 * ----------------------------------------------------------------------------
 * C2, one unit of C1
 * ----------------------------------------------------------------------------
 * The top plate (c2t) only meets vcm and s2, and its switches open first.
-XC2     c2t   c2m   cap_cmim w=50u l=50u
+XC2     c2t   c2m   cap_cmim w=60u l=60u
 * 1 MOhm in series: C2 draws its charge from o1 and vcm over a few us
 XRC2a   c2m   c2r   vssa  rhigh w=0.5u l=170u
 XRC2b   c2r   c2b   vssa  rhigh w=0.5u l=170u

@@ -603,6 +603,21 @@ fast_hot. The next candidates are those of 1.11, the comparator's and the
 strobe shifter's inner nodes, whose switching sets the step the solver
 cannot leave, and gmin of 1e-11, which passed the stop of 1.11.
 
+1.17 The tap tree was a quarter of the devices
+-----------------------------------------------
+
+Device evaluation takes about three quarters of each iteration of the
+conversion, and the trim ladder's 64 segments and 126-switch tap tree were
+190 of the 735 kit devices of sauts_analog, every one of them static during a
+conversion. The ladder now keeps a 3-bit tap tree over eight fine segments,
+and the upper three bits switch coarse rppd strips of 8, 16 and 32 segments,
+each shorted by a wide switch while its bit is 0 (4.10). sauts_analog has 573
+kit devices. Ten-clock trials of the conversion (``python3 -m sauts.system
+--clocks 10`` under ``signoff sim``, two to three other jobs beside them)
+took 110.9 s of analysis at tt and 116.7 s at fast_hot, against 153.6 and
+153.3 s with the old ladder, in 3,527 and 3,677 accepted time points against
+3,527 and 3,684, and with the same supply current to 0.1 µA.
+
 2. Operating point and start-up
 ===============================
 
@@ -725,6 +740,21 @@ above VDDA/2. A wider keeper inside level_up brought en only to 0.072 V at
 has its own 3 µm NMOS that holds en low whenever enb is high. It keeps en at
 or below 18.5 mV over a DC sweep of 0 to 0.6 V at fast_hot, and it is off in
 test mode.
+
+2.9 A filtered rail starved bias_ref's start-up
+-----------------------------------------------
+
+bias_ref was moved onto its own rail, fed from VDDA through about 4 kΩ of
+rppd and held by 3.7 pF of MIM, to keep the switching current of the level
+shifters and the comparator off QA and QB (1.6). The startup bench at tt then
+never started and stopped on the solver at 294 µs, the stability bench lost
+the operating point of the ΔVBE loop and the vcm loop's crossover, and the
+DC ratio at slow_cold found no operating point (``signoff sim`` of the
+startup, stability and system benches on the working copy). The start-up
+circuit pulls every mirror gate down at once, so its whole surge passes
+through the resistor. The failures were not traced further, the rail was
+dropped before any whole conversion had run with it, and bias_ref runs from
+VDDA.
 
 3. Logic
 ========
@@ -946,9 +976,15 @@ The whole fast_hot conversion of the clean-clone sign-off of commit e785604
 still took integrator 1 down to 0.39 V, below the 0.52 V where the gain
 falls under 70 dB at that corner (60 dB at 0.45 V). Its bitstream error was
 +1.6e-5, so the leak at the bottom of the swing does not show in the row,
-but the swing is not inside the high-gain range with margin. The next step
-is a wider output range at the bottom (a lower cascode bias with the sinks'
-VDSAT tracked by a replica) or a larger capacitor unit. Open.
+but the swing is not inside the high-gain range with margin.
+
+The unit is now 60 µm square, which scales both swings by another 0.69. In
+ten-clock trials at fast_hot integrator 1 swung from 0.78 to 1.81 V against
+0.60 to 2.03 V with the 50 µm unit, with the same supply current, and the
+whole fast_hot conversion of this round took it from 0.67 to 1.88 V, 0.15 V
+inside the 70 dB range (1.18). The larger C2 takes about 5 µs to draw its
+charge through its 1 MΩ, well inside the 29 µs of ϕ1. The loop capacitors
+take about 0.07 mm².
 
 4.9 The vcm buffer's margin fell below 45°
 ------------------------------------------
@@ -962,6 +998,31 @@ slow_cold deck, Cc of 70 µm in place of 58 µm gave 49.0°, and the resistor at
 120 µm 49.1° and at 180 µm 53.8°. The resistor is now 180 µm of rppd, which
 gives 57.0°, 53.8° and 58.6° for the vcm loop at tt, slow_cold and fast_hot,
 and the least margin of all nine loops is 50.7° (the vb0 loop at fast_hot).
+
+4.10 Coarse trim strips
+-----------------------
+
+The trim ladder's upper three bits switch rppd strips of 8, 16 and 32 fine
+segments, each shorted by an NMOS of 60 µm by 0.45 µm while its bit is 0.
+Each strip is one piece of the fine segments' width, so it carries two
+contact heads in place of 2N. By the card a fine segment is 27 Ω of heads and
+99.5 Ω/µm of body, and the strips are 59.49, 119.26 and 238.79 µm long, which
+makes them equal to 8, 16 and 32 segments at 25 °C within 0.02%. At 125 °C a
+strip reads 0.4% above its count of segments, because it has the body's
+temperature coefficient, which is also that of the long R_B units that set
+I_TRIM, so the coarse part of the tap voltage tracks the PTAT reference better
+than the fine segments do.
+
+The shorting switches carry I_TRIM. With 2.2 V of gate drive each is about
+31 Ω at 25 °C and 44 Ω at 125 °C, so the three together add about 47 µV to
+the tap at code 0 and 25 °C, under a seventh of a step. What a one-point trim
+leaves of it is its rise above PTAT, about 25 µV or 0.01 °C at 125 °C. At
+code 63, with every switch off, the tap at 125 °C lay within 3 µV of the sum
+of the segments, so their off leakage does not show. These figures come
+from a DC run of the ladder alone with 0.5 µA forced into its top, which was
+not kept as a bench. The curvature bench at tt (``signoff sim`` on the
+working copy) gives 0.045 °C at code 32 with this ladder, against 0.031 °C
+before.
 
 5. Drawn core
 =============

@@ -32,9 +32,10 @@ STROBE_CORNERS_S = (3e-9, 10e-9, 20e-9, 30e-9, 40e-9)
 
 # Solver options of the conversion, chosen on trial runs (design notes). The DC
 # ratio it is compared with is taken with the same options. XSPICE sets trtol
-# to 1 unless xtrtol is given, so the conversion deck repeats it there.
+# to 1 unless xtrtol is given, so the conversion deck repeats it there. With
+# the default gmin, tt at 125 C stopped on bias_ref's QA at a strobe rise.
 TRUNCATION = 14
-OPTIONS = f"method=gear reltol=1e-3 rshunt=1e12 trtol={TRUNCATION}"
+OPTIONS = f"method=gear reltol=1e-3 rshunt=1e12 trtol={TRUNCATION} gmin=1e-11"
 
 KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "npn13g2", "rppd", "rhigh", "rsil", "cap_cmim")
 
