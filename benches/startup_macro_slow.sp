@@ -46,11 +46,11 @@ Xa vdda 0 vddd 0 cal_p cal_n bs lctl lctl lctl lctl lctl lctl lctl lctl lctl lct
 
 .control
 save v(vdda) v(xa.xbias.ne) v(xa.cal_b) v(xa.cal_e) v(xa.test)
-* The step is held to 0.5 us. Between VDDA of 2.2 and 2.45 V chop_amp's
+* The step is held to 0.2 us. Between VDDA of 2.2 and 2.45 V chop_amp's
 * stage 2 pair runs in triode, and its folding sinks pull one stage 1 output
 * from 1.4 to 0.2 V within 2 us. A 2 us gear step across that edge never
-* converged.
-tran 50n 1.2m 0 0.5u uic
+* converged, and at fast_hot a 0.5 us one stopped there as well.
+tran 50n 1.2m 0 0.2u uic
 let last = length(time) - 1
 
 * core start

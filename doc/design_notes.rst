@@ -618,6 +618,36 @@ took 110.9 s of analysis at tt and 116.7 s at fast_hot, against 153.6 and
 153.3 s with the old ladder, in 3,527 and 3,677 accepted time points against
 3,527 and 3,684, and with the same supply current to 0.1 µA.
 
+1.18 Whole conversions with 573 devices and gmin 1e-11
+------------------------------------------------------
+
+The five conversions with the coarse trim strips (1.17) and the 60 µm
+capacitor unit (4.8) were run with ``signoff sim signoff/sauts.toml system``
+from a copy of the working tree, with eight to ten jobs on 8 cores.
+tt, tt at −40 °C, slow_cold and fast_hot ran whole, in 67,722 to 72,285
+accepted and 10,240 to 11,880 rejected time points and 2740 to 2889 s of
+CPU, with bitstream errors of −8.3e-5 to −1.5e-5. tt at 125 °C stopped at
+8.25537 ms on "Timestep too small", naming bias_ref's QA, within a few ns of
+the strobe rise of tick 62.
+
+The same deck cut at 8.2556 ms and run with gmin 1e-11 in place of 1e-12
+passed that instant. A copy whose comparator latch and SR latch drew their
+current from VDDA through 1 kΩ of rppd and 1 pF of MIM, which had passed the
+stop of 1.11, stopped earlier in the same cut deck (2.943 ms) and in a whole
+fast_hot conversion (5.380 ms, QA again), so it is not kept. With gmin 1e-11 in the conversion and its DC ratio, all
+five conversions then ran whole (fast_hot from a run of the system bench
+with the options on its command line, the other four from a copy with the
+option in the bench), in 67,717 to 72,302 accepted time points and 2727 to
+2921 s of CPU, with bitstream errors of −8.1e-5 to +2.6e-5. gmin adds
+10 pA a volt across every junction, which is common to the DC ratio and the
+conversion and well below the nanoamperes that the bitstream row could see.
+gmin of 1e-11 had also passed the stop of 1.11, while in 1.6 it moved stops
+of an older netlist rather than removing them, so it is kept because these
+five runs are whole and not as a proven cure. The stops of 1.6 to 1.16
+remain a fault of the solver with the kit's bipolar card that any change of
+the netlist or the options can bring back. No whole conversion has failed
+the bitstream row.
+
 2. Operating point and start-up
 ===============================
 
@@ -740,6 +770,13 @@ above VDDA/2. A wider keeper inside level_up brought en only to 0.072 V at
 has its own 3 µm NMOS that holds en low whenever enb is high. It keeps en at
 or below 18.5 mV over a DC sweep of 0 to 0.6 V at fast_hot, and it is off in
 test mode.
+
+With the coarse trim strips and the 60 µm capacitor unit the 1 ms ramp at
+fast_hot stopped again at 607.9 µs, at the same chop_amp edge, in the
+clean-clone CI run of commit b83b4bb. Copies of that deck with the step held
+to 0.2 µs and 0.1 µs ran through (0 µs, 0.78 mV of reverse VBE, switch open,
+in 122 and 225 s of CPU), and so did the tt and slow_cold decks of the same
+run at 0.2 µs. The bench now holds the step to 0.2 µs.
 
 2.9 A filtered rail starved bias_ref's start-up
 -----------------------------------------------

@@ -232,10 +232,9 @@ has not been run yet.
        steering, and a quarter-size one for the copy, with a PTAT gate bias
        from ib into rppd (``chop_amp.sp``, design notes 1.15).
      - The 16-clock charge measurement at tt: no loss at entry within 0.02%.
-       The bitstream row: +2.3e-5 at tt and −4.4e-5 at slow_cold
-       (conversions of ecf5b04), +1.6e-5 at fast_hot (clean-clone CI run
-       of e785604); the fast_hot conversion of ecf5b04 stopped on the
-       solver and is pending.
+       The bitstream row: −2.2e-5 at tt, −2.9e-5 at slow_cold and −1.4e-5
+       at fast_hot (conversions of commit b83b4bb's circuits and options,
+       design notes 1.18).
    * - DR20
      - chop_amp's folding sinks set a raw offset of 5.5 mV σ, and two of 20
        offset samples read −31.9 and −51.6 µV.
@@ -273,10 +272,13 @@ has not been run yet.
      - serious
      - Six edge times (DR9 as revised), bs taken by one flip-flop at tick
        63, a bracket corner before each edge only, trtol 14 and 0.3 ns logic
-       edges (design notes 1.14).
-     - The system bench's time points and CPU time at every corner,
-       51 to 55 CPU minutes a conversion in the conversions of
-       ecf5b04, over the 40-minute target; the logic testbench's group and edge-tick checks.
+       edges (design notes 1.14). The tap tree's 126 static switches gave
+       way to three coarse strips with shorting switches, which takes
+       sauts_analog from 735 to 573 kit devices (design notes 1.17).
+     - The system bench's time points and CPU time at every corner: 45 to
+       49 CPU minutes a conversion with eight to ten jobs on 8 cores
+       (design notes 1.18), inside the 50 allowed and over the 40-minute
+       target; the logic testbench's group and edge-tick checks.
    * - DR25
      - RST_N reached the flip-flops without a synchroniser, and TRIM loaded
        up to 63 CLK cycles after START.
@@ -290,9 +292,9 @@ has not been run yet.
        range (0.67 V there).
      - moderate
      - Wider OTA sinks and cascodes with a shorter cascode diode (70 dB from
-       0.52 V at fast_hot), and 50 µm MIM units for every loop capacitor,
-       which scale both swings by 0.83 (design notes 4.8).
+       0.52 V at fast_hot), and 60 µm MIM units for every loop capacitor,
+       which scale both swings by 0.58 against the first cut (design notes
+       4.8).
      - The ``ota_gain`` bench at three corners beside the swings of the
-       system bench. Integrator 1 still reached 0.39 V at fast_hot in
-       the CI run of e785604, below the 0.52 V end of the 70 dB range, so
-       the fix is partial (design notes 4.8).
+       system bench. Integrator 1 swings from 0.67 to 1.88 V at fast_hot,
+       0.15 V inside the 70 dB range (design notes 1.18).

@@ -24,6 +24,14 @@ circuits and benches other than the system bench are those of e785604. The previ
 commit 5ebe707. Its failures that have since been mended are kept in
 section 4.4.
 
+Commit b83b4bb then changed two blocks: trim_ladder (coarse rppd strips with
+shorting switches in place of most of the tap tree) and sc_network (60 µm
+capacitor units). The benches that hold the new ladder's codes and the
+loops, stability, curvature, level_shift (whose load is now a coarse
+switch's gate) and startup_macro_slow, were run again at all five
+crossings on that commit, and their rows in section 3 give those runs. The
+other rows are the runs on e785604 and 231d05b above.
+
 The table below defines the crossings and the hazard that each one aims at.
 
 .. list-table::
@@ -172,9 +180,8 @@ sauts_analog, so every block is in them as well.
      - leakage, test_mode, and its power-up state in startup_macro and
        startup_macro_slow
 
-Two benches were not run. The system bench, one whole conversion, takes 51
-to 55 minutes of CPU at each corner with this round's options (design
-notes 1.16), so the switching of current_steer and
+Two benches were not run. The system bench, one whole conversion, takes 45
+to 49 minutes of CPU at each corner (design notes 1.18), so the switching of current_steer and
 sc_network, the OTAs in switched integrators and the comparator inside the
 modulator are covered by the locked corners alone. No shorter bench switches
 the steering or the capacitors. The logic bench has no analog corner.
@@ -203,7 +210,7 @@ systematic residual alone and not the row's 3σ.
      - ff_rc_wcs
      - ff_rc_wcs_hot
      - ss_rc_bcs
-   * - Least phase margin of 9 loops (stability, bench stability)
+   * - Least phase margin of 9 loops (stability, bench stability, b83b4bb)
      - ≥ 45°
      - 53.05° vb0 buffer, met
      - 50.83° vb0 buffer, met
@@ -238,13 +245,13 @@ systematic residual alone and not the row's 3σ.
      - 0.073 °C/V, met
      - 0.105 °C/V, met
      - 0.074 °C/V, met
-   * - Residual curvature after the 25 °C trim (curvature, bench curvature)
+   * - Residual curvature after the 25 °C trim (curvature, bench curvature, b83b4bb)
      - ≤ 0.4 °C
-     - 0.034 °C, code 18, met
-     - 0.086 °C, code 41, met
-     - 0.096 °C, code 54, met
-     - 0.096 °C, code 54, met
-     - 0.079 °C, code 5, met
+     - 0.065 °C, code 18, met
+     - 0.096 °C, code 41, met
+     - 0.103 °C, code 54, met
+     - 0.103 °C, code 54, met
+     - 0.116 °C, code 5, met
    * - Longest decision (comparator_delay, bench comparator)
      - ≤ 5 ns
      - 1.58 ns, met
@@ -259,7 +266,7 @@ systematic residual alone and not the row's 3σ.
      - 0, met
      - 0, met
      - 0, met
-   * - Highest safe output of level_up (level_up_safe_state, bench level_shift)
+   * - Highest safe output of level_up (level_up_safe_state, bench level_shift, b83b4bb)
      - ≤ 0.3 V
      - 6.9 nV, met
      - 314.1 nV, met
@@ -294,28 +301,28 @@ systematic residual alone and not the row's 3σ.
      - 0, met
      - 0, met
      - 0, met
-   * - Whole-macro start-up, 1 ms ramp (startup_macro_slow, bench startup_macro_slow)
+   * - Whole-macro start-up, 1 ms ramp (startup_macro_slow, bench startup_macro_slow, b83b4bb)
      - ≤ 100 µs
      - stopped at 233 µs on bias_ref's QA, no figure
+     - stopped at 729 µs on bias_ref's QA, no figure
      - 0 µs, met
-     - stopped at 180 µs on bias_ref's QA, no figure
+     - stopped at 577 µs on bias_ref's QA, no figure
      - 0 µs, met
-     - 0 µs, met
-   * - Largest reverse VBE of Q_CAL, 1 ms ramp (qcal_reverse_vbe_slow, bench startup_macro_slow)
+   * - Largest reverse VBE of Q_CAL, 1 ms ramp (qcal_reverse_vbe_slow, bench startup_macro_slow, b83b4bb)
      - ≤ 1.6 V
-     - stopped at 233 µs on bias_ref's QA, no figure
-     - 0.71 mV, met
-     - stopped at 180 µs on bias_ref's QA, no figure
-     - 0.78 mV, met
+     - stopped at 233 µs, no figure
+     - stopped at 729 µs, no figure
+     - 0.76 mV, met
+     - stopped at 577 µs, no figure
      - 0.56 mV, met
-   * - Test switch closed at power-up, 1 ms ramp (test_switch_power_up_slow, bench startup_macro_slow)
+   * - Test switch closed at power-up, 1 ms ramp (test_switch_power_up_slow, bench startup_macro_slow, b83b4bb)
      - 0
-     - stopped at 233 µs on bias_ref's QA, no figure
+     - stopped at 233 µs, no figure
+     - stopped at 729 µs, no figure
      - 0, met
-     - stopped at 180 µs on bias_ref's QA, no figure
+     - stopped at 577 µs, no figure
      - 0, met
-     - 0, met
-   * - level_up delay, rise and fall (no row, bench level_shift)
+   * - level_up delay, rise and fall (no row, bench level_shift, b83b4bb)
      -
      - 1.00, 1.25 ns
      - 0.74, 1.54 ns
@@ -323,22 +330,27 @@ systematic residual alone and not the row's 3σ.
      - 0.67, 1.30 ns
      - 0.96, 1.38 ns
 
-With the circuits of this round the locked corners give 50.7° of least
-margin, the vb0 loop at fast_hot, and 53.8 to 58.6° for the vcm loop
-(design notes 4.9). No crossing gives less than 50.83°, the vb0 loop at
-ff_hot_low. The vcm loop, which set the least margin at three crossings in
-the previous round (48.20 to 48.90°), now has 52.37° at ss_rc_bcs and more
-elsewhere, since its nulling resistor went to 180 µm. Every row that ran is
-met at every crossing but the three rows of the 1 ms ramp at ss_cold_high and
-ff_rc_wcs, which have no figure (section 4.1).
+The locked corners gave 50.7° of least margin, the vb0 loop at fast_hot, and
+53.8 to 58.6° for the vcm loop (design notes 4.9). No crossing gives less
+than 50.83°, the vb0 loop at ff_hot_low, and the stability runs on b83b4bb
+gave the same least margins at every crossing to 0.01° as those on e785604.
+The vcm loop, which set the least margin at three crossings in the round
+before (48.20 to 48.90°), has 52.37° at ss_rc_bcs and more elsewhere, since
+its nulling resistor went to 180 µm. Every row that ran is met at every
+crossing but the three rows of the 1 ms ramp at ss_cold_high, ff_hot_low
+and ff_rc_wcs_hot, which have no figure (section 4.1).
 
-The systematic residual of the offset bench is +0.85 to +1.19 µV at the crossings
-that ran, against −0.39 to +0.81 µV with the previous stage 1 of chop_amp,
-and well inside the design target of 10 µV. The one curvature run, at ff_rc_wcs, gives
-0.096 °C after the 25 °C trim at code 54, against 0.095 °C at the same code in
-the previous round, so the trim still has 9 codes (about 0.9 °C) of the 6-bit
-range left above that crossing for mismatch (design notes 4.7). The previous
-round gave code 5 at ss_rc_bcs, and that end has not been run again.
+The systematic residual of the offset bench is +0.85 to +1.19 µV at the
+crossings that ran, against −0.39 to +0.81 µV with the previous stage 1 of
+chop_amp, and well inside the design target of 10 µV. With the coarse trim
+strips the 25 °C trim needs codes 5 to 54 across the crossings, the same
+codes as with the full tap tree, and the residual curvature is 0.065 to
+0.116 °C, against 0.034 to 0.096 °C before. The strips follow the
+temperature coefficient of a long rppd strip and not that of a short
+segment (design notes 4.10), which moves the curvature by a few hundredths
+of a degree. At codes 5 and 54 the 6-bit range leaves 5 and 9 codes (about
+0.5 and 0.9 °C) for mismatch below and above the nominal spread (design
+notes 4.7).
 
 3.1 OTA output range against the integrator swing
 -------------------------------------------------
@@ -397,23 +409,36 @@ hot crossings the range starts at 0.49 and 0.51 V, where the NMOS cascodes
 leave saturation as at fast_hot (design notes 4.8), and at ff_hot_low it
 ends at 2.40 V (section 4.3). The gain there falls to 60.6 dB at 0.45 V and
 64.1 dB at 2.45 V. The cold crossings keep 74 to 77 dB at both ends, with
-ranges from 0.33 or 0.34 V up to 2.61 to 2.64 V.
+ranges from 0.33 or 0.34 V up to 2.61 to 2.64 V. With the 60 µm unit of
+b83b4bb the whole fast_hot conversion swung integrator 1 from 0.67 to 1.88 V
+(design notes 1.18), which lies at least 0.16 V inside the 70 dB range of
+every crossing. No conversion was run at the crossings, so their own swings
+are not known.
 
 4. Failures and solver stops
 ============================
 
-4.1 Whole-macro start-up on the 1 ms ramp at the cold crossings
----------------------------------------------------------------
+4.1 Whole-macro start-up on the 1 ms ramp
+-----------------------------------------
 
-The startup_macro_slow bench stopped with "Timestep too small" on bias_ref's
-QA at the two crossings at 3.6 V and −40 °C, so its three rows have no
-figure there: at 233 µs at ss_cold_high (VDDA about 0.84 V) and at 180 µs at
-ff_rc_wcs (VDDA 0.65 V). ``signoff sim
-benches/crossed.toml startup_macro_slow --corner CROSSING`` repeats each
-stop. It passes at ff_hot_low, ff_rc_wcs_hot and ss_rc_bcs, and the 1 µs
-ramp of startup_macro passes at all five crossings.
+On the circuits of e785604 the startup_macro_slow bench stopped with
+"Timestep too small" on bias_ref's QA at the two crossings at 3.6 V and
+−40 °C, so its three rows had no figure there: at 233 µs at ss_cold_high
+(VDDA about 0.84 V) and at 180 µs at ff_rc_wcs (VDDA 0.65 V). It passed at
+ff_hot_low, ff_rc_wcs_hot and ss_rc_bcs, and the 1 µs ramp of startup_macro
+passed at all five crossings.
 
-Copies of the ff_rc_wcs deck, cut at 0.2 or 0.3 ms, gave the table below.
+On b83b4bb it stops at ss_cold_high at the same 233 µs, and now also at
+ff_hot_low (729 µs, VDDA 2.19 V) and ff_rc_wcs_hot (577 µs, VDDA 2.08 V),
+each time naming QA, and it passes at ff_rc_wcs and ss_rc_bcs. The two hot
+stops fall at 2.1 to 2.2 V of VDDA, near the range in which chop_amp's
+stage 2 left its common-mode loop open at fast_hot (design notes 2.8). Copies with ``gmin=1e-11`` in the bench, as in
+the conversion, passed at ss_cold_high (0 µs, 0.64 mV of reverse VBE, switch
+open) and stopped at the same instants at the two hot crossings, naming QB.
+The bench is unchanged, and the three rows stay open at those crossings.
+
+On e785604, copies of the ff_rc_wcs deck, cut at 0.2 or 0.3 ms, gave the
+table below.
 None of the solver changes moved the stop by more than 2 µs.
 
 .. list-table::
@@ -458,10 +483,9 @@ their outputs fall from 0.10 V at 175 µs to 0.1 µV at 185 µs, and the run
 ends cleanly. The stop therefore needs the shifters' edge together with the
 blocks that their outputs drive. The next trial adds those blocks to the
 shifters one at a time, starting with current_steer and sc_network, whose
-gates moved most in the last steps before the stop. No circuit change is
-proposed on this evidence: nothing floats, and the macro starts at the hot
-crossings and at ss_rc_bcs. The rows stay open at the two crossings at 3.6 V
-and −40 °C.
+gates moved most in the last steps before the stop. That trial has not
+been run. No circuit change is proposed on this evidence, because nothing
+floats and no run that passed the ramp left a wrong state.
 
 4.2 Comparator power-up state
 -----------------------------
@@ -557,15 +581,21 @@ folder, so two runs of one bench could go side by side. The commands are:
 
 The first form was used for every bench but offset, the second for offset,
 and the third, with each end, for the comparator checks of sections 4.2 and
-4.4. Those three checks took 12 to 13 s each.
+4.4. Those three checks took 12 to 13 s each. The runs on b83b4bb were made
+in one command, two at a time beside other work:
+
+::
+
+    signoff sim benches/crossed.toml curvature stability level_shift startup_macro_slow \
+        --corner ss_cold_high,ff_hot_low,ff_rc_wcs,ff_rc_wcs_hot,ss_rc_bcs -j 2 --out FOLDER
 
 The trials of section 4 were copies of the deck that ``signoff sim`` leaves
 in ``FOLDER/spec/BENCH/CROSSING``, rerun there with ``ngspice -b`` and
 ``SPICE_USERINIT_DIR`` set to the run's ``FOLDER/spice``, after the one change
 named. Each trial deck took 4 to 48 s.
 
-The table below gives the wall time of each run in seconds, on a machine
-loaded by other work.
+The table below gives the wall time of each run on e785604 in seconds, on
+a machine loaded by other work.
 
 .. list-table::
    :header-rows: 1

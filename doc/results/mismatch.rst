@@ -179,6 +179,19 @@ other samples there.
 =======  ==========  ===============  ===============  =======  =========  ========
 Commit   dvbe_core   At −40 °C        At 125 °C        Largest  Codes      Time
 =======  ==========  ===============  ===============  =======  =========  ========
+b83b4bb  extracted   −0.32 to +0.18   −0.52 to +0.56   0.38     22 to 58   146 min
 0baa68f  extracted   −0.33 to +0.18   −0.51 to +0.66   0.39     16 to 61   64.5 min
 5ebe707  schematic   −0.33 to +0.15   −0.48 to +0.61   0.38     13 to 63   67.5 min
 =======  ==========  ===============  ===============  =======  =========  ========
+
+The row of b83b4bb comes from the same bench run with ``-j 1`` on a copy of
+the working tree whose front end is that of commit b83b4bb: the coarse trim
+strips, and chop_amp's and vbe_amp's stage 1 with the longer sinks and wider
+pairs. Its loop capacitors had the earlier 50 µm unit, which no static state
+of the DC ratio depends on. It took 146 minutes on one ngspice thread with a
+load of 9 to 11 on 8 cores. The codes run from 22 to 58 (mean 37.8, σ 11.2
+codes), so every sample trims inside the 6-bit range at tt, but the mean
+plus 3σ is still code 71. The static ratio at the trimmed code now reads
+−7.04 to +0.02 °C at 25 °C (σ 1.50 °C) against −15.53 to −0.07 °C, which
+shows the smaller raw offset of chop_amp. The spread of the codes is the
+same, so chop_amp's offset is not what sets it.

@@ -157,14 +157,15 @@ aids:
 - Each CLK edge on which the logic can move an output (ticks 0, 30, 31, 32,
   62 and 63 of every modulator clock, read from `rtl/sauts_pkg.sv`) gets a
   corner of a PWL source on an unloaded node 1 ns before the edge, and each
-  strobe rise gets one more corner 10 ns after it, while the comparator's
-  latch decides. ngspice gives a bridge's ramp none of the care it gives a
+  strobe rise gets five more, 3, 10, 20, 30 and 40 ns after it, while the
+  comparator's latch decides and s2 settles. ngspice gives a bridge's ramp none of the care it gives a
   source's corner, and without these corners every bridge edge into the
   macro stopped the solver (design notes 1.4).
 
 The conversion runs with gear, reltol 1e-3, trtol 14 (given to XSPICE as
-xtrtol) and a 2 µs maximum step, and the logic's bridges make 0.3 ns edges.
-These were chosen on ten-clock trials at tt (design notes 1.14). Ten clocks
+xtrtol), gmin 1e-11 and a 2 µs maximum step, and the logic's bridges make
+0.3 ns edges. These were chosen on ten-clock trials at tt (design notes
+1.14), and gmin on whole conversions (design notes 1.18). Ten clocks
 took 6,049 accepted time points with nine edge times a clock and the
 previous options, 4,494 with six edge times, and 3,390 with these options on
 the circuits of this round, with the same supply current and integrator
