@@ -973,12 +973,20 @@ range needs a seventh bit or a coarser step, and a coarser step costs trim
 resolution against the budget's ±0.07 °C. Open.
 
 The same study put most of the spread on the I_CTAT side (VBE, vbe_amp and
-R2). vbe_amp's stage 1 now has the longer sinks and the wider pair of
-chop_amp (4.5), which cuts its raw offset at the source, but the study has not
-been rerun on the circuits of this round, so the spread of codes and the
-largest contributor are not measured yet. The crossed-corner record of
-commit e785604 gives codes 5 to 54 across the crossings. The range is not
-widened yet.
+R2). Rerun on the front end of commit b83b4bb, with the smaller raw offsets
+of chop_amp and vbe_amp (4.5) and the coarse trim strips (4.10), it gives
+codes 22 to 58 with the same σ of 11.2 codes, while the static ratio's
+error, which carries chop_amp's unchopped offset, fell from −15.5 to −7.0 °C
+at worst (front-end mismatch results). Every sample trims inside the range
+at tt, but the mean plus 3σ is code 71, and the crossings still need codes 5
+to 54 (crossed-corner results), so the range is not wide enough for 3σ of
+mismatch at every corner. The largest contributor to the spread is not
+measured yet. The coarse strips make a wider range cheap in devices: a
+seventh bit is one more strip of 64 segments and one switch. It also needs
+a seventh TRIM pin through the logic and its shifter, and the nominal code
+then adds another 32 segments of PTAT voltage to VBE, which moves α's
+optimum by about one step of R2 (4.4) and the reading scale with it. That
+change has not been made. Open.
 
 The same runs found that the DC ratio taken as the mean of the per-state
 ratios keeps the square of chop_amp's unchopped offset once mismatch is on,
@@ -1018,7 +1026,7 @@ but the swing is not inside the high-gain range with margin.
 The unit is now 60 µm square, which scales both swings by another 0.69. In
 ten-clock trials at fast_hot integrator 1 swung from 0.78 to 1.81 V against
 0.60 to 2.03 V with the 50 µm unit, with the same supply current, and the
-whole fast_hot conversion of this round took it from 0.67 to 1.88 V, 0.15 V
+whole fast_hot conversion of this round took it from 0.64 to 1.88 V, 0.12 V
 inside the 70 dB range (1.18). The larger C2 takes about 5 µs to draw its
 charge through its 1 MΩ, well inside the 29 µs of ϕ1. The loop capacitors
 take about 0.07 mm².

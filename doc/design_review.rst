@@ -296,5 +296,5 @@ has not been run yet.
        which scale both swings by 0.58 against the first cut (design notes
        4.8).
      - The ``ota_gain`` bench at three corners beside the swings of the
-       system bench. Integrator 1 swings from 0.67 to 1.88 V at fast_hot,
-       0.15 V inside the 70 dB range (design notes 1.18).
+       system bench. Integrator 1 swings from 0.64 to 1.88 V at fast_hot,
+       0.12 V inside the 70 dB range (design notes 1.18).

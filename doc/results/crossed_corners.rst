@@ -338,7 +338,9 @@ The vcm loop, which set the least margin at three crossings in the round
 before (48.20 to 48.90°), has 52.37° at ss_rc_bcs and more elsewhere, since
 its nulling resistor went to 180 µm. Every row that ran is met at every
 crossing but the three rows of the 1 ms ramp at ss_cold_high, ff_hot_low
-and ff_rc_wcs_hot, which have no figure (section 4.1).
+and ff_rc_wcs_hot, which have no figure with the bench's 0.5 µs step of
+b83b4bb. With the 0.2 µs step of 8384376 only ss_cold_high stops (section
+4.1).
 
 The systematic residual of the offset bench is +0.85 to +1.19 µV at the
 crossings that ran, against −0.39 to +0.81 µV with the previous stage 1 of
@@ -410,8 +412,8 @@ leave saturation as at fast_hot (design notes 4.8), and at ff_hot_low it
 ends at 2.40 V (section 4.3). The gain there falls to 60.6 dB at 0.45 V and
 64.1 dB at 2.45 V. The cold crossings keep 74 to 77 dB at both ends, with
 ranges from 0.33 or 0.34 V up to 2.61 to 2.64 V. With the 60 µm unit of
-b83b4bb the whole fast_hot conversion swung integrator 1 from 0.67 to 1.88 V
-(design notes 1.18), which lies at least 0.16 V inside the 70 dB range of
+8384376 the whole fast_hot conversion swung integrator 1 from 0.64 to 1.88 V
+(design notes 1.18), which lies at least 0.13 V inside the 70 dB range of
 every crossing. No conversion was run at the crossings, so their own swings
 are not known.
 
@@ -435,7 +437,11 @@ stops fall at 2.1 to 2.2 V of VDDA, near the range in which chop_amp's
 stage 2 left its common-mode loop open at fast_hot (design notes 2.8). Copies with ``gmin=1e-11`` in the bench, as in
 the conversion, passed at ss_cold_high (0 µs, 0.64 mV of reverse VBE, switch
 open) and stopped at the same instants at the two hot crossings, naming QB.
-The bench is unchanged, and the three rows stay open at those crossings.
+The bench then had a 0.5 µs step. With the 0.2 µs step of commit 8384376,
+which mends the same stop at fast_hot (design notes 2.8), copies of the
+crossing decks ran through at ff_hot_low (0 µs, 0.71 mV of reverse VBE,
+switch open) and ff_rc_wcs_hot (0 µs, 0.78 mV, switch open), and stopped at
+ss_cold_high at 232 µs, naming QA. The three rows stay open at ss_cold_high.
 
 On e785604, copies of the ff_rc_wcs deck, cut at 0.2 or 0.3 ms, gave the
 table below.

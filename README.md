@@ -42,33 +42,36 @@ comes from. No figure comes from the model, which is not built. Rows without
 a figure are on the pending list, `signoff/pending`, with their reasons.
 
 The figures of the conversion (bitstream, reading, reading_ends and
-supply_current) come from `signoff sim signoff/sauts.toml system` on a clean
-clone of commit ecf5b04, five conversions side by side on 8 cores. The other
-figures come from `.ci/run` on a clean clone of commit e785604, which has the
-same circuits and benches but for the corners that the conversion bench puts
-after each strobe rise. That run took 79 minutes on 8 cores, with two other
-jobs beside it. `signoff/core.toml` ended SIGNOFF PASS, and the macro ended
-SIGNOFF FAIL only because its tt conversions at −40 and 125 °C stopped on the
-solver about 30 ns after a strobe rise (design notes 1.16), which left
-reading_ends without a figure. Every other failure was on the pending list.
+supply_current) come from `signoff sim signoff/sauts.toml system` on copies
+of the working tree with the circuits and solver options of commit 8384376
+(design notes 1.18). The other figures come from `.ci/run` on a clean clone of
+commit b83b4bb, whose circuits are those of 8384376. That run was stopped
+during its conversions, after every other bench had ended, because its 1 ms
+start-up ramp had stopped on the solver at fast_hot. Those three rows at
+fast_hot come from copies of that run's deck with the 0.2 µs step of
+8384376, which is the only change between the two commits besides
+documents. The comparator and test-mode benches had not run by then, so
+their figures are those of the clean-clone CI run of e785604. The comparator
+has not changed since, and the test-mode bench then had the earlier trim
+ladder.
 
 | Row | Limit | Figure | Corners | Netlist |
 |---|---|---|---|---|
-| curvature | ±0.4 °C | 0.031 °C peak after the trim at 25 °C (code 32) | tt | extracted core, schematics elsewhere |
+| curvature | ±0.4 °C | 0.045 °C peak after the trim at 25 °C (code 32) | tt | extracted core, schematics elsewhere |
 | amp_offset | ±30 µV, 3σ | −1.27 to +1.47 µV (mean ± 3σ of 20 fixed-seed samples) | tt | extracted core, schematics elsewhere |
-| supply_sensitivity | 0.5 °C/V | 0.088 °C/V | tt | extracted core, schematics elsewhere |
+| supply_sensitivity | 0.5 °C/V | 0.086 °C/V | tt | extracted core, schematics elsewhere |
 | test_leakage | 0.05% | 0.024% | fast_hot | schematics |
 | stability | ≥ 45° | 50.7° least (the vb0 buffer at fast_hot) | tt, slow_cold, fast_hot | extracted core, schematics elsewhere |
 | startup | 100 µs | 0 µs for 1 µs and 1 ms ramps (bias_ref is up before VDDA reaches 95%) | tt, slow_cold, fast_hot | schematics |
-| bitstream | ±0.0005 | +0.000023 at tt, −0.000044 at slow_cold; fast_hot stopped on the solver at 12.57 ms, and ran whole at +0.000016 in the CI run of e785604 (section 4) | pending at fast_hot | extracted core, schematics elsewhere |
-| reading | ±1.0 °C at 25 °C | +0.04 °C (TEMP 25.039 °C, trim code 32) | tt | extracted core, schematics elsewhere |
-| reading_ends | ±1.0 °C | −0.01 °C at −40 °C, −0.02 °C at 125 °C | tt | extracted core, schematics elsewhere |
+| bitstream | ±0.0005 | −0.000022 at tt, −0.000029 at slow_cold, −0.000014 at fast_hot (section 4) | tt, slow_cold, fast_hot | extracted core, schematics elsewhere |
+| reading | ±1.0 °C at 25 °C | −0.01 °C (TEMP 24.992 °C, trim code 32) | tt | extracted core, schematics elsewhere |
+| reading_ends | ±1.0 °C | −0.09 °C at −40 °C, −0.02 °C at 125 °C | tt | extracted core, schematics elsewhere |
 | supply_current | 80 µA | 45.7 µA | tt | extracted core, schematics elsewhere |
 | model_agreement, trim_error and the stretch rows | see the limits file | none yet | pending: the model is not built | none |
 | logic_reset | 0 | 0 unknown outputs, RTL and gate netlist | no corner | RTL and gate netlist |
 | logic_bench, setup_slack, hold_slack, route_violations | see the limits file | none yet | pending: the testbench is not yet around the model, and the flow script is not built | none |
 
-The project adds rows of its own, all met in the same CI run on schematics:
+The project adds rows of its own, all met on schematics:
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -81,17 +84,19 @@ The project adds rows of its own, all met in the same CI run on schematics:
 | test_mode_temperature | ±0.5 °C | −0.25, −0.35 and −0.17 °C at tt, slow_cold and fast_hot |
 
 Two records outside CI hold the crossed corners and the mismatch. Each
-block's shortest bench was run at five crossed corners on the circuits of
-commit e785604 (`doc/results/crossed_corners.rst`). Every row was met
-there, except that the 1 ms ramp of the whole analog part stopped on the
-solver at the two crossings at −40 °C and 3.6 V. The 25 °C trim needs codes 5
-to 54 across the crossings.
+block's shortest bench was run at five crossed corners
+(`doc/results/crossed_corners.rst`), on the circuits of commit e785604 and,
+for the benches that reach the changed trim ladder and loop capacitors,
+again on b83b4bb. Every row was met there, except that the 1 ms ramp of the
+whole analog part stops on the solver at ss_cold_high, and with the bench's
+earlier 0.5 µs step at two hot crossings as well. The 25 °C trim needs codes
+5 to 54 across the crossings.
 `make mismatch` trims 20 fixed-seed mismatch samples of the front end at
-25 °C. On commit 0baa68f it read −0.33 to +0.18 °C at −40 °C and −0.51 to
-+0.66 °C at 125 °C (mean ± 3σ, `doc/results/mismatch.rst`), with trim codes
-from 16 to 61, so the 6-bit range did not cover 3σ of mismatch with the
-corners (design notes 4.7). It has not been rerun on the circuits of this
-round, whose chop_amp and vbe_amp have smaller raw offsets.
+25 °C. On the front end of b83b4bb it read −0.32 to +0.18 °C at −40 °C and
+−0.52 to +0.56 °C at 125 °C (mean ± 3σ, `doc/results/mismatch.rst`), with
+trim codes from 22 to 58 and a σ of 11.2 codes, so every sample trims inside
+the 6-bit range at tt, but the range does not cover 3σ of mismatch together
+with the crossed corners (design notes 4.7).
 
 The reading scale in `rtl/sauts_pkg.sv` is A = 748.396 K and B = −278.818 °C,
 from a least-squares line through the DC ratio at tt, trim code 32, −40 to
@@ -173,37 +178,31 @@ swings within a few mV. KLU was tried and stopped on a singular matrix at two of
 of the DC ratio, so it is not used. trap, though faster, rings in the static
 states of the DC ratio (design notes 1.5).
 
-The table below gives the five conversions of `signoff sim
-signoff/sauts.toml system` on a clean clone of commit ecf5b04 (extracted
-core, schematics elsewhere), side by side on 8 cores, with two conversions
-of another run beside them for the first few minutes. sauts_analog has 735
-kit devices.
+The table below gives the five conversions with the circuits and options of
+commit 8384376 (extracted core, schematics elsewhere), each from `signoff sim`
+of the system bench on a copy of the working tree, with eight to ten jobs on
+8 cores. fast_hot ran with the same options given on the bench's command
+line, before gmin went into the bench (design notes 1.18). sauts_analog has
+573 kit devices.
 
 | Run | Result | Accepted, rejected time points | CPU time |
 |---|---|---|---|
-| tt | TEMP 25.039 °C (+0.04 °C), bitstream mean against a DC ratio of 0.4059848: +0.000023, 45.7 µA, integrator 1 from 0.56 to 1.93 V, integrator 2 from 0.86 to 1.69 V | 70,124, 11,028 | 3282 s |
-| tt at −40 °C | TEMP −40.008 °C (−0.01 °C), bitstream +0.000036 from the DC ratio of 0.3190649, 36.2 µA, integrator 1 from 0.50 to 1.84 V | 69,944, 10,826 | 3224 s |
-| tt at 125 °C | TEMP 124.977 °C (−0.02 °C), bitstream −0.000033 from the DC ratio of 0.5395799, 60.1 µA, integrator 1 from 0.56 to 1.95 V | 70,019, 10,068 | 3091 s |
-| slow_cold | TEMP −40.914 °C (−0.91 °C, of which −0.88 °C is the DC ratio's own reading error at this corner), bitstream −0.000044 from the DC ratio of 0.3179335, 32.5 µA | 67,622, 10,192 | 3179 s |
-| fast_hot | stopped at 12.568 ms on "Timestep too small", naming bias_ref's QA | none | none |
+| tt | TEMP 24.992 °C (−0.01 °C), bitstream mean against a DC ratio of 0.4059695: −0.000022, 45.7 µA, integrator 1 from 0.72 to 1.72 V, integrator 2 from 0.94 to 1.55 V | 70,245, 11,151 | 2921 s |
+| tt at −40 °C | TEMP −40.094 °C (−0.09 °C), bitstream −0.000081 from the DC ratio of 0.3190613, 36.2 µA, integrator 1 from 0.68 to 1.64 V | 70,026, 10,751 | 2790 s |
+| tt at 125 °C | TEMP 124.977 °C (−0.02 °C), bitstream +0.000026 from the DC ratio of 0.5395207, 60.1 µA, integrator 1 from 0.76 to 1.76 V | 70,053, 10,100 | 2752 s |
+| slow_cold | TEMP −40.914 °C (−0.91 °C, of which −0.89 °C is the DC ratio's own reading error at this corner), bitstream −0.000030 from the DC ratio of 0.3179195, 32.5 µA, integrator 1 from 0.75 to 1.59 V | 67,717, 10,254 | 2727 s |
+| fast_hot | TEMP 126.469 °C (+1.47 °C, of which +1.48 °C is the DC ratio's own reading error at this corner), bitstream −0.000014 from the DC ratio of 0.5415597, 67.3 µA, integrator 1 from 0.64 to 1.88 V | 72,302, 11,886 | 2833 s |
 
-The CI run of e785604, whose bench had one corner 10 ns after each strobe
-rise, ran tt, slow_cold and fast_hot whole with the same bits at tt and
-slow_cold. Its fast_hot conversion read TEMP 126.516 °C (+1.52 °C, of which
-+1.51 °C is the DC ratio's own reading error at that corner), a bitstream of
-+0.000016 from the DC ratio of 0.5415904, 67.3 µA and integrator 1 from 0.39
-to 2.09 V, in 69,663 accepted and 12,527 rejected time points and 3146 s.
-Its tt conversions at −40 and 125 °C stopped about 30 ns after a strobe
-rise, and the corners after each strobe rise of ecf5b04 took them through
-but moved the fast_hot stop in its place (design notes 1.16).
-
-The charge loss of I_PTAT at each entry into integrator 1, which held the
-bitstream 0.0007 to 0.0012 low in the previous round, is gone with the
-common-gate output of chop_amp (design notes 1.15), and every conversion
-that ran meets the bitstream row with room: the largest error is 4.4e-5
-against 5e-4. A conversion takes 51 to 55 minutes of CPU (3091 to 3282 s)
-with five side by side, down from 70 to 77, but over the 40 minutes aimed at
-and the 50 allowed, and the clean-clone CI run of e785604 took 79 minutes.
+With the default gmin, the same circuits ran tt, tt at −40 °C, slow_cold
+and fast_hot whole with bitstream errors of −8.3e-5 to −1.5e-5, and tt at
+125 °C stopped at 8.255 ms on bias_ref's QA at a strobe rise (design notes
+1.18). Every conversion that ran meets the bitstream row with room: the
+largest error is 8.1e-5 against 5e-4. A conversion takes 45 to 49 minutes of
+CPU with eight to ten jobs on 8 cores, inside the 50 allowed but over the 40
+aimed at. The ten-clock trials of design notes 1.17 put the new trim ladder
+at about 28% less analysis time than the full tap tree, but the whole runs
+of this round had more jobs beside them than those of the previous round
+(51 to 55 minutes), so the two figures are not measured alike.
 
 ## 5. Drawn core
 
