@@ -776,7 +776,9 @@ fast_hot stopped again at 607.9 µs, at the same chop_amp edge, in the
 clean-clone CI run of commit b83b4bb. Copies of that deck with the step held
 to 0.2 µs and 0.1 µs ran through (0 µs, 0.78 mV of reverse VBE, switch open,
 in 122 and 225 s of CPU), and so did the tt and slow_cold decks of the same
-run at 0.2 µs. The bench now holds the step to 0.2 µs.
+run at 0.2 µs. The bench now holds the step to 0.2 µs, and in the
+clean-clone CI run of commit 8384376 it passed at tt, slow_cold and
+fast_hot.
 
 2.9 A filtered rail starved bias_ref's start-up
 -----------------------------------------------

@@ -242,8 +242,8 @@ has not been run yet.
      - Sinks 4u/16u, pair 16u/2u, loads 4u/16u, for an estimated 1.4 mV σ
        at the input; vbe_amp's sinks, pair and mirror got the same look.
      - The offset bench on 20 fixed-seed samples of the extracted core,
-       −1.27 to +1.47 µV as mean ± 3σ in the clean-clone CI run of
-       e785604.
+       −1.27 to +1.47 µV as mean ± 3σ in the clean-clone CI runs of
+       e785604 and 8384376.
    * - DR21
      - bias_ref, dem_switch, ota, vcm_buffer, level_down, level_static and
        test_switch carried no wire capacitance.
@@ -266,7 +266,9 @@ has not been run yet.
        dem_switch's base switches (design notes 2.8).
      - startup_macro, qcal_reverse_vbe and test_switch_power_up are met at
        three corners, and so are startup_macro_slow, qcal_reverse_vbe_slow and
-       test_switch_power_up_slow (clean-clone CI run of e785604).
+       test_switch_power_up_slow, the latter with the step held to 0.2 µs
+       since the trim ladder's change (clean-clone CI run of 8384376, design
+       notes 2.8).
    * - DR24
      - Nine edge times a clock cost 73 CPU minutes a conversion.
      - serious

@@ -45,15 +45,12 @@ The figures of the conversion (bitstream, reading, reading_ends and
 supply_current) come from `signoff sim signoff/sauts.toml system` on copies
 of the working tree with the circuits and solver options of commit 8384376
 (design notes 1.18). The other figures come from `.ci/run` on a clean clone of
-commit b83b4bb, whose circuits are those of 8384376. That run was stopped
-during its conversions, after every other bench had ended, because its 1 ms
-start-up ramp had stopped on the solver at fast_hot. Those three rows at
-fast_hot come from copies of that run's deck with the 0.2 µs step of
-8384376, which is the only change between the two commits besides
-documents. The comparator and test-mode benches had not run by then, so
-their figures are those of the clean-clone CI run of e785604. The comparator
-has not changed since, and the test-mode bench then had the earlier trim
-ladder.
+commit 8384376, read from the run folders of its macro sign-off once every
+bench but the conversions had ended, while its conversions were still
+running. Its core sign-off had ended SIGNOFF PASS. The macro's verdict is
+not recorded here. An earlier clean-clone run of commit b83b4bb gave the same
+figures, except that its 1 ms start-up ramp at fast_hot stopped on the
+solver with the bench's earlier 0.5 µs step (design notes 2.8).
 
 | Row | Limit | Figure | Corners | Netlist |
 |---|---|---|---|---|
@@ -221,9 +218,10 @@ at each end. The core is 195 µm by 332 µm (64,781 µm²).
 self-heating, so the simulation netlist adds `selft=0` to each, as in the
 schematic (design notes 5.1). `signoff/core.toml` holds the core alone. The
 table below gives its rows from `signoff run signoff/core.toml` on the
-extracted core in the clean-clone CI run of e785604, which ended SIGNOFF PASS
+extracted core in the clean-clone CI run of 8384376, which ended SIGNOFF PASS
 with zero DRC errors, an LVS match and its planted fault caught. The core has
-not changed since 9b2c23f, and the figures are the same.
+not changed since 9b2c23f, and the figures are the same (4.1% at fast_hot and
+0.029% printed in that run).
 
 | Row | Limit | Figure | Corners | Netlist |
 |---|---|---|---|---|
