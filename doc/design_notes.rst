@@ -982,8 +982,20 @@ error, which carries chop_amp's unchopped offset, fell from −15.5 to −7.0 °
 at worst (front-end mismatch results). Every sample trims inside the range
 at tt, but the mean plus 3σ is code 71, and the crossings still need codes 5
 to 54 (crossed-corner results), so the range is not wide enough for 3σ of
-mismatch at every corner. The largest contributor to the spread is not
-measured yet. The coarse strips make a wider range cheap in devices: a
+mismatch at every corner.
+
+A sensitivity run on the same 20 samples (a scratch command bench that read
+each sample's bipolar areas, currents and amplifier offsets at code 32 and
+regressed the code on them, not kept) put about 46% of the code variance on
+Q3, 17% on QA and 32% on QB, the last two through I_TRIM, and about 5% on Q1,
+Q2 and everything else together. The kit's bipolar card draws one area factor of
+about 10% σ for each instance, whatever its Nx, so each single instance
+spreads like one emitter. With QA as two instances of Nx=1 and QB as
+sixteen, the σ at code 32 fell from 10.4 to 9.4 codes in the same run, and
+with Q3 as four instances as well, to 8.9 codes. Q3 is in the drawn core and
+QA and QB sit in the conversion's bias, so that change needs the layout and
+the five conversions again, and it has not been made. The coarse strips make
+a wider range cheap in devices: a
 seventh bit is one more strip of 64 segments and one switch. It also needs
 a seventh TRIM pin through the logic and its shifter, and the nominal code
 then adds another 32 segments of PTAT voltage to VBE, which moves α's
