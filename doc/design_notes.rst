@@ -986,9 +986,12 @@ mismatch at every corner.
 
 A sensitivity run on the same 20 samples (a scratch command bench that read
 each sample's bipolar areas, currents and amplifier offsets at code 32 and
-regressed the code on them, not kept) put about 46% of the code variance on
-Q3, 17% on QA and 32% on QB, the last two through I_TRIM, and about 5% on Q1,
-Q2 and everything else together. The kit's bipolar card draws one area factor of
+regressed the code on them, not kept) gave each bipolar's share of the
+summed variance of the separate contributions as about 46% for Q3, 17% for
+QA and 32% for QB, the last two through I_TRIM, and about 5% for Q1, Q2 and
+everything else together. The separate contributions are not independent,
+so these shares rank the sources and do not add up to the code's own
+variance. The kit's bipolar card draws one area factor of
 about 10% σ for each instance, whatever its Nx, so each single instance
 spreads like one emitter. With QA as two instances of Nx=1 and QB as
 sixteen, the σ at code 32 fell from 10.4 to 9.4 codes in the same run, and
