@@ -6,9 +6,9 @@
 * a coarse segment is in the path while its bit is 1, so the tap is
 * (8*(4*b5 + 2*b4 + b3) + 4*b2 + 2*b1 + b0) segments of about 740 Ohm above
 * vbe. The tap selector carries no current. The coarse switches carry I_TRIM,
-* so they are wide: at 0.5 uA each adds about 25 uV at 25 C, and all three
-* closed leave at most about 0.015 C at 125 C after the 25 C trim, because
-* their resistance rises faster than PTAT.
+* so they are wide: at 0.5 uA each adds about 16 uV at 25 C, and all three
+* closed leave about 0.01 C at 125 C after the 25 C trim, because their
+* resistance rises faster than PTAT.
 
 .subckt trim_ladder vssa itop vbe tap t0 t1 t2 tb0 tb1 tb2 tb3 tb4 tb5
 
@@ -23,8 +23,8 @@ XRc5    c2    vbe   vssa  rppd w=2.6u l=238.79u
 XRc4    c1    c2    vssa  rppd w=2.6u l=119.26u
 XRc3    m     c1    vssa  rppd w=2.6u l=59.49u
 
-* shorting switches, closed while the bit is 0: 40 to 75 Ohm over the
-* corners at 2.2 V of gate drive above vbe
+* shorting switches, closed while the bit is 0: about 31 Ohm at 25 C and
+* 44 Ohm at 125 C with 2.2 V of gate drive above vbe
 XMc5    c2    tb5   vbe   vssa  sg13_hv_nmos w=60u l=0.45u ng=6 as=11.6p ad=8.7p ps=82.32u pd=61.74u
 XMc4    c1    tb4   c2    vssa  sg13_hv_nmos w=60u l=0.45u ng=6 as=11.6p ad=8.7p ps=82.32u pd=61.74u
 XMc3    m     tb3   c1    vssa  sg13_hv_nmos w=60u l=0.45u ng=6 as=11.6p ad=8.7p ps=82.32u pd=61.74u
