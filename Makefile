@@ -47,7 +47,7 @@ $(CORE).gds: layout/dvbe_core.py
 
 $(CORE).spice: $(CORE).gds circuits/dvbe_core.sp sauts/extracted.py
 	signoff extract signoff/core.toml dvbe_core
-	$(PYTHON) -m sauts.extracted $(BUILD)/extracted/dvbe_core.spice $@
+	$(PYTHON) -m sauts.extracted $(BUILD)/extracted/dvbe_core.spice $@ circuits/dvbe_core.sp
 
 layout-plot: $(CORE).gds
 	$(KLAYOUT_PYTHON) layout/dvbe_core.py $(CORE).gds doc/dvbe_core_layout.png
@@ -77,7 +77,7 @@ pending:
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# Residual curvature at alpha = 47/3, 48/3 and 49/3, recorded in doc/results
+# Residual curvature at alpha = 44/3, 45/3 and 46/3, recorded in doc/results
 alpha-study:
 	mkdir -p doc/results
 	$(PYTHON) -m sauts.alpha_study | tee doc/results/alpha_study.txt

@@ -14,11 +14,12 @@ Vlogic    logic_src 0 {vdd_logic}
 XRlogic   logic_src vddd 0 rsil w=10u l=1u
 
 * bias_ref gives ib_cmp and VCM as in the macro, and the buffer drives VCM
-Xbias     vdda 0 ibu itrim ib_chop ib_vbe ib_ota1 ib_ota2 ib_cmp ib_buf vcm_ref vb0_ref pg bias_ref
+Xbias     vdda 0 ibu itrim iq3 ib_chop ib_vbe ib_ota1 ib_ota2 ib_cmp ib_buf vcm_ref vb0_ref pg bias_ref
 Xbuffer   vdda 0 ib_buf vcm_ref vb0_ref vcm vb0 vcm_buffer
 * the unused bias outputs sink into diode loads like their users'
 XLu       ibu    ibu    0    0    sg13_hv_nmos w=2u l=8u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XLt       itrim  itrim  0    0    sg13_hv_nmos w=2u l=8u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XLq       iq3    iq3    0    0    sg13_hv_nmos w=6u l=8u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 XLc       ib_chop ib_chop vdda vdda sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XLv       ib_vbe ib_vbe vdda vdda sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XL1       ib_ota1 ib_ota1 vdda vdda sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u

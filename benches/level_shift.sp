@@ -52,7 +52,7 @@ Coutb_u   outb_u 0 50f
 Cwo_u     out_u  0 5f
 Cwb_u     outb_u 0 5f
 
-* a coarse shorting switch of trim_ladder (XMc3 to XMc5), the largest gate a
+* a coarse shorting switch of trim_ladder (XMc3 to XMc6), the largest gate a
 * trim bit drives, on each output
 XGo_s     0 out_s  0 0 sg13_hv_nmos w=60u l=0.45u ng=6 as=11.6p ad=8.7p ps=82.32u pd=61.74u
 XGb_s     0 outb_s 0 0 sg13_hv_nmos w=60u l=0.45u ng=6 as=11.6p ad=8.7p ps=82.32u pd=61.74u

@@ -10,13 +10,14 @@
 
 Vsupply  supply  0      {vdd}
 XRsupply supply  vdda   0      rsil w=4u l=2u
-Xbias    vdda 0 ibu itrim ibchop ibvbe ibota1 ibota2 ibcmp ibbuf vcmref vb0ref pg
+Xbias    vdda 0 ibu itrim iq3 ibchop ibvbe ibota1 ibota2 ibcmp ibbuf vcmref vb0ref pg
 +        bias_ref
 Xbuffer  vdda 0 ibbuf vcmref vb0ref vcm vb0 vcm_buffer
 
 * unused outputs, loaded as in the macro
 XRibu    vdda   ibu    0  rppd w=2.6u l=270u
 XRitrim  vdda   itrim  0  rppd w=2.6u l=270u
+XRiq3    vdda   iq3    0  rppd w=2.6u l=270u
 XRchop   vdda   ibchop 0  rppd w=2.6u l=270u
 XRvbe    vdda   ibvbe  0  rppd w=2.6u l=270u
 XRota2   vdda   ibota2 0  rppd w=2.6u l=270u

@@ -10,13 +10,13 @@
 * ----------------------------------------------------------------------------
 * Every probe source is dc 0 and ac 0 here, and the control section gives ac
 * to a few loops at a time that do not disturb one another. Steering parks
-* every current on vcm, run is high and the trim code is 32.
+* every current on vcm, run is high and the trim code is 64.
 
 .subckt loop_set vdda vssa hi lo phh phhb phl phlb ph1 ph1b ph1d ph1db ph2 ph2b
 + ph2d ph2db usel0 usel1 usel2 usel3 usel0b usel1b usel2b usel3b
 
 * bias and buffered levels
-Xbias    vdda vssa ibu itrim ib_chop ib_vbe ib_ota1 ib_ota2 ib_cmp ib_buf
+Xbias    vdda vssa ibu itrim vbe ib_chop ib_vbe ib_ota1 ib_ota2 ib_cmp ib_buf
 +        vcm_ref vb0_ref pg bias_ref
 Vcm_ref  vcm_refx vcm_ref dc 0 ac 0
 Vb0_ref  vb0_refx vb0_ref dc 0 ac 0
@@ -31,7 +31,7 @@ Xdem     vdda vssa u0 u1 u2 u3 e1 e2 b1 b2 r1 r3 usel0 usel1 usel2 usel3 usel0b 
 Vdvbe_p  ea e1 dc 0 ac 0
 Vdvbe_n  eb e2 dc 0 ac 0 180
 Xchop    vdda vssa ib_chop ea eb phh phhb phl phlb r1 ip ipq chop_amp
-Xtrim    vssa itrim vbe tap lo lo lo hi hi hi hi hi lo trim_ladder
+Xtrim    vssa itrim vbe tap lo lo lo hi hi hi hi hi hi lo trim_ladder
 Vvbe     tapx tap dc 0 ac 0
 Xvbe     vdda vssa ib_vbe tapx fb phl phlb in inq vbe_amp
 Vvbe_out fb r2t dc 0 ac 0

@@ -18,10 +18,10 @@ XRsup_bs  sup_bs vdda_bs 0 rsil w=10u l=1u
 * bias_ref alone, with diode loads for its consumers
 * ----------------------------------------------------------------------------
 
-XBf vdda_bf 0 ibu_bf itrim_bf if1 if2 if3 if4 if5 if6 vcm_ref_bf vb0_ref_bf pg_bf bias_ref
+XBf vdda_bf 0 ibu_bf itrim_bf q3_bf if1 if2 if3 if4 if5 if6 vcm_ref_bf vb0_ref_bf pg_bf bias_ref
 XMUf ibu_bf ibu_bf 0 0 sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XRTf itrim_bf q3_bf 0 rppd w=2.6u l=180u
-XQ3f q3_bf q3_bf 0 0 npn13G2 Nx=1
+XQ3f q3_bf q3_bf 0 0 npn13G2 Nx=4
 XL1f if1 if1 vdda_bf vdda_bf sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XL2f if2 if2 vdda_bf vdda_bf sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XL3f if3 if3 vdda_bf vdda_bf sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -32,10 +32,10 @@ Cwf1 vcm_ref_bf 0 5f
 Cwf2 vb0_ref_bf 0 5f
 Cwf3 pg_bf 0 20f
 
-XBs vdda_bs 0 ibu_bs itrim_bs is1 is2 is3 is4 is5 is6 vcm_ref_bs vb0_ref_bs pg_bs bias_ref
+XBs vdda_bs 0 ibu_bs itrim_bs q3_bs is1 is2 is3 is4 is5 is6 vcm_ref_bs vb0_ref_bs pg_bs bias_ref
 XMUs ibu_bs ibu_bs 0 0 sg13_hv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XRTs itrim_bs q3_bs 0 rppd w=2.6u l=180u
-XQ3s q3_bs q3_bs 0 0 npn13G2 Nx=1
+XQ3s q3_bs q3_bs 0 0 npn13G2 Nx=4
 XL1s is1 is1 vdda_bs vdda_bs sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XL2s is2 is2 vdda_bs vdda_bs sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XL3s is3 is3 vdda_bs vdda_bs sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u

@@ -32,7 +32,7 @@ XRcal_n   cal_n 0 0 rppd w=1u l=10u
 
 Xa vdda 0 vddd 0 cal_p cal_n bs lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl
 +  lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl
-+  lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl
++  lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl lctl
 +  sauts_analog
 
 * ----------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * bias_ref.sp  Self-biased PTAT reference, bias currents and levels
 * ============================================================================
 
-.subckt bias_ref vdda vssa ibu itrim ib_chop ib_vbe ib_ota1 ib_ota2 ib_cmp
+.subckt bias_ref vdda vssa ibu itrim iq3 ib_chop ib_vbe ib_ota1 ib_ota2 ib_cmp
 + ib_buf vcm_ref vb0_ref pg
 
 * ----------------------------------------------------------------------------
@@ -25,9 +25,19 @@ XN2   pb   gn   nb   vssa sg13_hv_nmos w=4u  l=16u ng=1 as=1.16p ad=1.16p ps=8.5
 
 * 1:8 pair. Self-heating is off in every bipolar of this cell, because the
 * card's self-heating stalls the solver at zero current. By the card's thermal
-* resistance, QA runs about 4 mK and QB under 1 mK above the die.
-XQA   na   na   vssa vssa npn13G2 Nx=1 selft=0
-XQB   nb   nb   ne   vssa npn13G2 Nx=8 selft=0
+* resistance, QA runs about 2 mK and QB under 1 mK above the die.
+* The card draws one area factor for each instance whatever its Nx, so the
+* pair is 2 and 8 instances: about half the spread of I_TRIM of a 1:1 pair.
+XQA1  na   na   vssa vssa npn13G2 Nx=1 selft=0
+XQA2  na   na   vssa vssa npn13G2 Nx=1 selft=0
+XQB1  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
+XQB2  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
+XQB3  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
+XQB4  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
+XQB5  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
+XQB6  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
+XQB7  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
+XQB8  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
 
 * R_B, four units of the core resistor size
 XRB1  ne   rb1  vssa rppd w=2.6u l=270u
@@ -54,6 +64,10 @@ XPC3  ibu  pc   x3   x3   sg13_hv_pmos w=2u  l=2u ng=1 as=0.58p ad=0.58p ps=4.58
 * itrim, 0.5 uA
 XP4   x4   pb   vdda vdda sg13_hv_pmos w=2u  l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XPC4  itrim pc  x4   x4   sg13_hv_pmos w=2u  l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* iq3, 1.5 uA into vbe beside I_TRIM, so Q3's four units run at 0.5 uA each
+XP8   x8   pb   vdda vdda sg13_hv_pmos w=6u  l=8u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+XPC8  iq3  pc   x8   x8   sg13_hv_pmos w=6u  l=2u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
 
 * level string, 1 uA
 XP5   x5   pb   vdda vdda sg13_hv_pmos w=4u  l=8u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
@@ -152,6 +166,7 @@ Cwnd    nd      vssa 10f
 * copies
 Cwx3    x3      vssa 1f
 Cwx4    x4      vssa 1f
+Cwx8    x8      vssa 1f
 Cwx5    x5      vssa 1f
 Cwx6    x6      vssa 1f
 Cwpe    pe      vssa 2f
@@ -169,6 +184,7 @@ Cwsb    sb      vssa 2f
 * bias lines to the other blocks
 Cwibu   ibu     vssa 40f
 Cwitrim itrim   vssa 40f
+Cwiq3   iq3     vssa 40f
 Cwchop  ib_chop vssa 30f
 Cwvbe   ib_vbe  vssa 30f
 Cwota1  ib_ota1 vssa 30f

@@ -11,7 +11,12 @@
 * it on the operating point of the loop often fails on a NaN in the card.
 XQ1    vb0    b1     e1     vssa   npn13G2 Nx=1 selft=0
 XQ2    vb0    b2     e2     vssa   npn13G2 Nx=1 selft=0
-XQ3    vbe    vbe    vssa   vssa   npn13G2 Nx=1 selft=0
+* Q3 is four instances, since the card draws one area factor for each
+* instance whatever its Nx. It takes 2 uA on vbe, 0.5 uA for each unit.
+XQ3a   vbe    vbe    vssa   vssa   npn13G2 Nx=1 selft=0
+XQ3b   vbe    vbe    vssa   vssa   npn13G2 Nx=1 selft=0
+XQ3c   vbe    vbe    vssa   vssa   npn13G2 Nx=1 selft=0
+XQ3d   vbe    vbe    vssa   vssa   npn13G2 Nx=1 selft=0
 * Nx=4 for low self-heating at the test currents. It sits at zero current in
 * operation, where the card's self-heating stalls the solver, so it is off.
 * By the card's 3.3 kK/W it would be about 2 mK at 1 uA and 24 mK at 10 uA.
@@ -46,7 +51,7 @@ XR1c   r1b    r1     vssa   rppd w=2.6u l=270u
 * R1/3, one unit
 XR3    vb0    r3     vssa   rppd w=2.6u l=270u
 
-* R2, 47 units. alpha = 47/3 left the least curvature of 47, 48 and 49 units.
+* R2, 45 units. alpha = 45/3 left the least curvature of 44, 45 and 46 units.
 XR2u0   r2t    r2n1   vssa   rppd w=2.6u l=270u
 XR2u1   r2n1   r2n2   vssa   rppd w=2.6u l=270u
 XR2u2   r2n2   r2n3   vssa   rppd w=2.6u l=270u
@@ -91,9 +96,7 @@ XR2u40  r2n40  r2n41  vssa   rppd w=2.6u l=270u
 XR2u41  r2n41  r2n42  vssa   rppd w=2.6u l=270u
 XR2u42  r2n42  r2n43  vssa   rppd w=2.6u l=270u
 XR2u43  r2n43  r2n44  vssa   rppd w=2.6u l=270u
-XR2u44  r2n44  r2n45  vssa   rppd w=2.6u l=270u
-XR2u45  r2n45  r2n46  vssa   rppd w=2.6u l=270u
-XR2u46  r2n46  vssa   vssa   rppd w=2.6u l=270u
+XR2u44  r2n44  vssa   vssa   rppd w=2.6u l=270u
 
 * ----------------------------------------------------------------------------
 * Emitter capacitor

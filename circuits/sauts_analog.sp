@@ -5,13 +5,14 @@
 .subckt sauts_analog vdda vssa vddd vssd cal_p cal_n bs_logic
 + l_ph1 l_ph1_n l_ph1d l_ph1d_n l_ph2 l_ph2_n l_ph2d l_ph2d_n l_strobe l_strobe_n l_phh l_phh_n
 + l_phl l_phl_n l_usel3 l_usel3_n l_usel2 l_usel2_n l_usel1 l_usel1_n l_usel0 l_usel0_n l_run
-+ l_run_n l_stp l_stp_n l_stn l_stn_n l_ffp l_ffp_n l_ffn l_ffn_n l_trim5 l_trim5_n l_trim4
-+ l_trim4_n l_trim3 l_trim3_n l_trim2 l_trim2_n l_trim1 l_trim1_n l_trim0 l_trim0_n l_test l_test_n
++ l_run_n l_stp l_stp_n l_stn l_stn_n l_ffp l_ffp_n l_ffn l_ffn_n l_trim6 l_trim6_n l_trim5
++ l_trim5_n l_trim4 l_trim4_n l_trim3 l_trim3_n l_trim2 l_trim2_n l_trim1 l_trim1_n l_trim0
++ l_trim0_n l_test l_test_n
 
 * ----------------------------------------------------------------------------
 * Bias and reference levels
 * ----------------------------------------------------------------------------
-Xbias      vdda vssa ibu itrim ib_chop ib_vbe ib_ota1 ib_ota2 ib_cmp ib_buf vcm_ref vb0_ref pg bias_ref
+Xbias      vdda vssa ibu itrim vbe ib_chop ib_vbe ib_ota1 ib_ota2 ib_cmp ib_buf vcm_ref vb0_ref pg bias_ref
 Xbuffer    vdda vssa ib_buf vcm_ref vb0_ref vcm vb0 vcm_buffer
 
 * ----------------------------------------------------------------------------
@@ -21,8 +22,9 @@ Xcore      vssa vb0 ibu u0 u1 u2 u3 e1 e2 b1 b2 r1 r3 r2t vbe cal_b cal_e dvbe_c
 Xdem       vdda vssa u0 u1 u2 u3 e1 e2 b1 b2 r1 r3 usel0 usel1 usel2 usel3 usel0b usel1b usel2b usel3b
 +          phh phhb dem_switch
 Xchop      vdda vssa ib_chop e1 e2 phh phhb phl phlb r1 ip ipq chop_amp
-* the coarse switches close on trim3b to trim5b, so trim3 to trim5 drive only their wire
-Xtrim      vssa itrim vbe tap trim0 trim1 trim2 trim0b trim1b trim2b trim3b trim4b trim5b trim_ladder
+* the coarse switches close on trim3b to trim6b, so trim3 to trim6 drive only their wire
+Xtrim      vssa itrim vbe tap trim0 trim1 trim2 trim0b trim1b trim2b trim3b trim4b trim5b trim6b
++          trim_ladder
 Xvbe       vdda vssa ib_vbe tap r2t phl phlb in inq vbe_amp
 
 * ----------------------------------------------------------------------------
@@ -64,6 +66,7 @@ Xup_ffn       vdda vssa l_ffn       l_ffn_n     ffn      ffnb     level_up
 Xup_test      vdda vssa l_test      l_test_n    test     testb    level_up
 
 * TRIM changes only at START, so static shifters serve
+Xup_trim6     vdda vssa l_trim6     l_trim6_n   trim6    trim6b   level_static
 Xup_trim5     vdda vssa l_trim5     l_trim5_n   trim5    trim5b   level_static
 Xup_trim4     vdda vssa l_trim4     l_trim4_n   trim4    trim4b   level_static
 Xup_trim3     vdda vssa l_trim3     l_trim3_n   trim3    trim3b   level_static

@@ -1,16 +1,16 @@
 * ============================================================================
 * trim_ladder.sp  PTAT trim segments, coarse shorting switches, fine tap selector
 * ============================================================================
-* I_TRIM flows from itop down through eight fine segments and three coarse
+* I_TRIM flows from itop down through eight fine segments and four coarse
 * segments into vbe. The tap sits k fine segments above the coarse chain, and
 * a coarse segment is in the path while its bit is 1, so the tap is
-* (8*(4*b5 + 2*b4 + b3) + 4*b2 + 2*b1 + b0) segments of about 740 Ohm above
-* vbe. The tap selector carries no current. The coarse switches carry I_TRIM,
-* so they are wide: at 0.5 uA each adds about 16 uV at 25 C, and all three
-* closed leave about 0.01 C at 125 C after the 25 C trim, because their
+* (8*(8*b6 + 4*b5 + 2*b4 + b3) + 4*b2 + 2*b1 + b0) segments of about 740 Ohm
+* above vbe. The tap selector carries no current. The coarse switches carry
+* I_TRIM, so they are wide: at 0.5 uA each adds about 16 uV at 25 C, and all
+* four closed leave about 0.015 C at 125 C after the 25 C trim, because their
 * resistance rises faster than PTAT.
 
-.subckt trim_ladder vssa itop vbe tap t0 t1 t2 tb0 tb1 tb2 tb3 tb4 tb5
+.subckt trim_ladder vssa itop vbe tap t0 t1 t2 tb0 tb1 tb2 tb3 tb4 tb5 tb6
 
 * ----------------------------------------------------------------------------
 * Coarse segments, one rppd strip each, 2.6 um wide like the fine ones
@@ -19,13 +19,15 @@
 * equals N fine segments at 25 C (99.5 Ohm/um and 27 Ohm of heads by the
 * card). Its temperature coefficient is that of a long strip like R_B, which
 * sets I_TRIM, so the coarse part of the tap voltage stays PTAT.
-XRc5    c2    vbe   vssa  rppd w=2.6u l=238.79u
+XRc6    c3    vbe   vssa  rppd w=2.6u l=477.86u
+XRc5    c2    c3    vssa  rppd w=2.6u l=238.79u
 XRc4    c1    c2    vssa  rppd w=2.6u l=119.26u
 XRc3    m     c1    vssa  rppd w=2.6u l=59.49u
 
 * shorting switches, closed while the bit is 0: about 31 Ohm at 25 C and
 * 44 Ohm at 125 C with 2.2 V of gate drive above vbe
-XMc5    c2    tb5   vbe   vssa  sg13_hv_nmos w=60u l=0.45u ng=6 as=11.6p ad=8.7p ps=82.32u pd=61.74u
+XMc6    c3    tb6   vbe   vssa  sg13_hv_nmos w=60u l=0.45u ng=6 as=11.6p ad=8.7p ps=82.32u pd=61.74u
+XMc5    c2    tb5   c3    vssa  sg13_hv_nmos w=60u l=0.45u ng=6 as=11.6p ad=8.7p ps=82.32u pd=61.74u
 XMc4    c1    tb4   c2    vssa  sg13_hv_nmos w=60u l=0.45u ng=6 as=11.6p ad=8.7p ps=82.32u pd=61.74u
 XMc3    m     tb3   c1    vssa  sg13_hv_nmos w=60u l=0.45u ng=6 as=11.6p ad=8.7p ps=82.32u pd=61.74u
 
@@ -69,8 +71,9 @@ XMs2_1  s2_1   t2    tap    vssa  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad=
 * ----------------------------------------------------------------------------
 * Wire load
 * ----------------------------------------------------------------------------
-* The coarse strips run about 420 um folded beside the fine ones, about
+* The coarse strips run about 900 um folded beside the fine ones, about
 * 0.1 fF/um on their joints; the tap line runs to vbe_amp.
+Cwc3   c3     vssa  20f
 Cwc2   c2     vssa  10f
 Cwc1   c1     vssa  6f
 Cwm    m      vssa  4f

@@ -58,15 +58,17 @@ def ptap(x1, x2, y):
 # Floor plan, in um
 # ----------------------------------------------------------------------------
 
+R2_UNITS = 45       # R1 is three units
+R_UNITS  = R2_UNITS + 6
 R_PITCH  = 3.6      # rppd units, 2.6 um wide
 R_LENGTH = 270.0
-R_UNITS  = 53       # 51 units and a dummy at each end
 Y_PIN    = 275.0    # r1, r3 and r2t
 Y_R1A    = 273.0    # tracks over and under the resistors
 Y_R1B    = -3.0
 Y_VB0    = -5.0
 Y_RSUB   = -8.0
 Y_BJT    = -16.0    # bipolar row
+Y_VBE    = -11.5    # Q3 track over the row
 Y_BSUB   = -21.0
 Y_E1     = -24.0
 Y_E2     = -25.5
@@ -89,11 +91,14 @@ X_LEFT   = -4.5
 # ----------------------------------------------------------------------------
 # Unit resistors
 # ----------------------------------------------------------------------------
-# Unit 0 and unit 52 are dummies. R1 sits at 13, 26 and 39, R1/3 at 27 next to
-# the centre, and R2 fills the rest as one serpentine.
+# The row holds R2, R1, R1/3 and a dummy at each end. R1 sits at the middle
+# unit and a quarter of the row to each side, R1/3 next to the middle, and R2
+# fills the rest as one serpentine.
 
-R1_UNITS = [13, 26, 39]
-R3_UNIT  = 27
+MIDDLE   = (R_UNITS - 1) // 2
+SPREAD   = (R_UNITS - 1) // 4
+R1_UNITS = [MIDDLE - SPREAD, MIDDLE, MIDDLE + SPREAD]
+R3_UNIT  = MIDDLE + 1
 r2_units = [n for n in range(1, R_UNITS - 1) if n not in R1_UNITS + [R3_UNIT]]
 
 
@@ -142,8 +147,14 @@ for n, name in [(R1_UNITS[2], "r1"), (R3_UNIT, "r3"), (r2_units[0], "r2t")]:
     stub(n, "top", Y_PIN, layer="Metal1")
     label("Metal1", name, head(n, "top")[0], Y_PIN)
 
-# R2 foot and dummies to vssa; each dummy is shorted by Metal2 along its body
-stub(r2_units[-1], "bottom", Y_RSUB, layer="Metal1")
+# R2 foot and dummies to vssa; each dummy is shorted by Metal2 along its body.
+# An even R2 ends at the top, so its foot joins the right dummy there and
+# reaches vssa through the dummy's Metal2.
+if len(r2_units) % 2:
+    stub(r2_units[-1], "bottom", Y_RSUB, layer="Metal1")
+else:
+    (xa, y), (xb, _) = head(r2_units[-1], "top"), head(R_UNITS - 1, "top")
+    rect("Metal1", xa, y - 0.5, xb, y + 0.5)
 for n in (0, R_UNITS - 1):
     x, y_bottom = head(n, "bottom")
     y_top = head(n, "top")[1]
@@ -156,15 +167,20 @@ ptap(X_LEFT, rx(R_UNITS), Y_RSUB)
 # ----------------------------------------------------------------------------
 # Bipolar row
 # ----------------------------------------------------------------------------
-# Dummy, Q3, Q1, Q2, Q_CAL, dummy. Collector strip on top, base strip below,
-# emitter on Metal2 in the middle.
+# Dummy, Q3a, Q3b, Q1, Q2, Q3c, Q3d, Q_CAL, dummy. Collector strip on top,
+# base strip below, emitter on Metal2 in the middle. Q3's halves flank the
+# pair, so that Q1 and Q2 see the same neighbours and Q3 shares their centroid.
 
 X_BJT = {"dummy_left":   60.0,
-         "q3":           67.5,
-         "q1":           75.0,
-         "q2":           82.5,
-         "qcal":         90.0,
-         "dummy_right": 103.05}
+         "q3a":          67.5,
+         "q3b":          75.0,
+         "q1":           82.5,
+         "q2":           90.0,
+         "q3c":          97.5,
+         "q3d":         105.0,
+         "qcal":        112.5,
+         "dummy_right": 125.55}
+Q3_PAIRS = [("q3a", "q3b"), ("q3c", "q3d")]
 for name, x in X_BJT.items():
     pcell("npn13G2", x, Y_BJT, Nx=4 if name == "qcal" else 1)
 
@@ -183,14 +199,26 @@ for name in ("dummy_left", "dummy_right"):
     strap(x, Y_BJT, emitter=True)
     riser("Metal1", x, Y_BJT - 1.1, Y_BSUB)
 
-for name, port in [("q3", "vbe"), ("qcal", "cal_b")]:
-    strap(X_BJT[name], Y_BJT)
-    label("Metal1", port, X_BJT[name] - 1.8, Y_BJT)
+strap(X_BJT["qcal"], Y_BJT)
+label("Metal1", "cal_b", X_BJT["qcal"] - 1.8, Y_BJT)
 rect("Metal2", X_BJT["qcal"] + 2.4, Y_BJT - 0.3, X_BJT["qcal"] + 3.1, Y_BJT + 0.3)
 label("Metal2", "cal_e", X_BJT["qcal"] + 2.75, Y_BJT)
 
-riser("Metal2", X_BJT["q3"], Y_BJT, Y_BSUB)
-via("Metal1", "Metal2", X_BJT["q3"], Y_BSUB)
+# Q3 pairs on Metal1, joined over Q1 and Q2 on Metal3
+for a, b in Q3_PAIRS:
+    xa, xb = X_BJT[a], X_BJT[b]
+    strap(xa, Y_BJT)
+    strap(xb, Y_BJT)
+    rect("Metal1", xa - 2.0, Y_BJT + 1.01, xb - 0.9, Y_BJT + 1.25)
+    x_middle = (xa + xb) / 2
+    riser("Metal1", x_middle, Y_BJT + 1.01, Y_VBE, width=0.4)
+    via("Metal1", "Metal3", x_middle, Y_VBE)
+    for x in (xa, xb):
+        riser("Metal2", x, Y_BJT, Y_BSUB)
+        via("Metal1", "Metal2", x, Y_BSUB)
+track("Metal3", sum(X_BJT[name] for name in Q3_PAIRS[0]) / 2,
+      sum(X_BJT[name] for name in Q3_PAIRS[1]) / 2, Y_VBE)
+label("Metal1", "vbe", X_BJT["q3a"] - 1.8, Y_BJT)
 ptap(X_LEFT, X_BJT["dummy_right"] + 4.0, Y_BSUB)
 
 # Q1 and Q2: collectors to vb0, bases out, emitters to the capacitor

@@ -6,7 +6,7 @@ module sauts_logic (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
-  input  logic [5:0]  trim_in,
+  input  logic [6:0]  trim_in,
   input  logic        test_in,
   input  logic        bs_in,
 
@@ -23,7 +23,7 @@ module sauts_logic (
   output logic        stn,
   output logic        ffp,
   output logic        ffn,
-  output logic [5:0]  trim,
+  output logic [6:0]  trim,
   output logic        test,
 
   output logic        ph1_n,
@@ -39,7 +39,7 @@ module sauts_logic (
   output logic        stn_n,
   output logic        ffp_n,
   output logic        ffn_n,
-  output logic [5:0]  trim_n,
+  output logic [6:0]  trim_n,
   output logic        test_n,
 
   output logic [15:0] temp,

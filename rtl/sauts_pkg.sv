@@ -25,15 +25,19 @@ package sauts_pkg;
   localparam int unsigned STROBE_RISE = 62;
   localparam int unsigned STROBE_FALL = 63;
 
+  // One-point trim: the ladder's tap in segments above VBE
+  localparam int unsigned TRIM_BITS    = 7;
+  localparam int unsigned TRIM_NOMINAL = 64;
+
   // Chopping and DEM periods in modulator clocks
   localparam int unsigned PHL_CLOCKS = 64;
   localparam int unsigned DEM_CLOCKS = 32;
 
   // Reading T = A * mu + B, in millikelvin per unit of mu and millidegrees.
-  // Least-squares line through the DC ratio at tt, trim code 32, -40 to 125 C,
+  // Least-squares line through the DC ratio at tt, trim code 64, -40 to 125 C,
   // as printed by python3 -m sauts.scale.
-  localparam longint A_MILLI = 748396;
-  localparam longint B_MILLI = -278818;
+  localparam longint A_MILLI = 771268;
+  localparam longint B_MILLI = -276886;
 
   // Fixed point of the decimator
   localparam int unsigned FRACTION    = 16;

@@ -5,34 +5,34 @@
 module sauts_sequencer
   import sauts_pkg::*;
 (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       start,
-  input  logic       bs_in,
-  input  logic [5:0] trim_in,
-  input  logic       test_in,
+  input  logic                 clk,
+  input  logic                 rst_n,
+  input  logic                 start,
+  input  logic                 bs_in,
+  input  logic [TRIM_BITS-1:0] trim_in,
+  input  logic                 test_in,
 
-  output logic       ph1,
-  output logic       ph1d,
-  output logic       ph2,
-  output logic       ph2d,
-  output logic       strobe,
-  output logic       phh,
-  output logic       phl,
-  output logic [3:0] usel,
-  output logic       run,
-  output logic       stp,
-  output logic       stn,
-  output logic       ffp,
-  output logic       ffn,
-  output logic [5:0] trim,
-  output logic       test,
+  output logic                 ph1,
+  output logic                 ph1d,
+  output logic                 ph2,
+  output logic                 ph2d,
+  output logic                 strobe,
+  output logic                 phh,
+  output logic                 phl,
+  output logic [3:0]           usel,
+  output logic                 run,
+  output logic                 stp,
+  output logic                 stn,
+  output logic                 ffp,
+  output logic                 ffn,
+  output logic [TRIM_BITS-1:0] trim,
+  output logic                 test,
 
-  output logic       clock_start,
-  output logic       steer_bit,
-  output logic [7:0] clock_index,
-  output logic       finished,
-  output logic       started
+  output logic                 clock_start,
+  output logic                 steer_bit,
+  output logic [7:0]           clock_index,
+  output logic                 finished,
+  output logic                 started
 );
 
   typedef enum logic [1:0] {IDLE, RESET, CONVERT} state_t;
@@ -44,7 +44,7 @@ module sauts_sequencer
   logic        start_pending;
   logic        bs_taken;
   logic        decision;
-  logic [5:0]  trim_taken;
+  logic [TRIM_BITS-1:0] trim_taken;
 
   logic [5:0]  next_tick;
   logic        boundary;
@@ -199,14 +199,14 @@ module sauts_sequencer
   // Configuration registers. TRIM is taken in the cycle that accepts START and
   // reaches the ladder at the next boundary, with TEST, so the level shifters
   // only switch on an edge tick and no conversion sees the tap move.
-  logic [5:0] trim_next;
+  logic [TRIM_BITS-1:0] trim_next;
 
   assign trim_next = accepted ? trim_in : trim_taken;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      trim_taken <= 6'd32;
-      trim       <= 6'd32;
+      trim_taken <= TRIM_BITS'(TRIM_NOMINAL);
+      trim       <= TRIM_BITS'(TRIM_NOMINAL);
       test       <= 1'b0;
     end else begin
       trim_taken <= trim_next;

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ROOT / "rtl" / "sauts_pkg.sv"
 
 EDGES = ("PH1_RISE", "PH1_FALL", "PH1D_FALL", "PH2_RISE", "PH2_FALL", "PH2D_FALL", "STROBE_RISE", "STROBE_FALL")
-NAMES = ("A_MILLI", "B_MILLI", "TICKS", "RESET_CLOCKS", "CONV_CLOCKS", "RESET_STAGES") + EDGES
+NAMES = ("A_MILLI", "B_MILLI", "TICKS", "RESET_CLOCKS", "CONV_CLOCKS", "RESET_STAGES", "TRIM_BITS",
+         "TRIM_NOMINAL") + EDGES
 
 
 class PackageError(ValueError):
@@ -37,4 +38,12 @@ def read(path=PACKAGE):
         # registers load.
         "edge_ticks": sorted({0} | {found[name] for name in EDGES}),
         "strobe_tick": found["STROBE_RISE"],
+        "trim_bits": found["TRIM_BITS"],
+        "trim_nominal": found["TRIM_NOMINAL"],
     }
+
+
+# TRIM's width and the nominal code, for the benches that set the ladder
+TRIM_BITS = read()["trim_bits"]
+TRIM_NOMINAL = read()["trim_nominal"]
+TRIM_CODES = range(1 << TRIM_BITS)

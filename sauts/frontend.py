@@ -3,6 +3,7 @@
 # ============================================================================
 
 from . import measure, spice
+from .constants import TRIM_BITS, TRIM_CODES
 
 # (phh, DEM index) of every static state a conversion visits; phl is the DEM index's upper bit
 STATES = [(phh, dem) for dem in range(4) for phh in (1, 0)]
@@ -22,15 +23,15 @@ def controls(phh, dem, trim_code, test=0):
     level["phl"] = dem >> 1
     for unit in range(4):
         level[f"usel{unit}"] = phh if unit == dem else 1 - phh
-    for bit in range(6):
+    for bit in range(TRIM_BITS):
         level[f"trim{bit}"] = (trim_code >> bit) & 1
     level["test"] = test
     return level
 
 
 def deck(header, netlist, trim_code, temperature=None, supply=None, states=STATES, options=OPTIONS):
-    if not 0 <= trim_code < 64:
-        raise measure.MeasureError(f"trim code {trim_code} is not six bits")
+    if trim_code not in TRIM_CODES:
+        raise measure.MeasureError(f"trim code {trim_code} is not {TRIM_BITS} bits")
     lines = [f"* front-end DC ratio, trim code {trim_code}", *spice.header_lines(header, netlist)]
     lines += [f'.include "{spice.CIRCUITS / name}.sp"' for name in ("sauts_analog",)]
     if temperature is not None:

@@ -29,7 +29,7 @@ RESET_OFF_NS = 5000.0
 START_EDGE = 40
 INPUT_DELAY_NS = 200.0
 TEST_EDGES = ((20, 90), (9000, 9100))
-TRIM_CODE = 45
+TRIM_CODE = 109
 TRIM_LATER = (START_EDGE + 1, 19)
 DONE_EXTRA_EDGES = 70
 
@@ -69,7 +69,7 @@ def testbench():
     lines = ["`timescale 1ns / 1fs", "", "module tb_gates;", ""]
     for name, direction, msb, lsb in declared:
         width = "" if msb is None else f"[{msb}:{lsb}] "
-        start = {"clk": " = 1'b0", "rst_n": " = 1'b1", "trim_in": f" = 6'd{TRIM_CODE}"}.get(name, "")
+        start = {"clk": " = 1'b0", "rst_n": " = 1'b1", "trim_in": f" = {constants.TRIM_BITS}'d{TRIM_CODE}"}.get(name, "")
         if direction == "input" and not start:
             start = " = '0"
         lines.append(f"  logic {width}{name}{start};")
@@ -125,7 +125,7 @@ def testbench():
         "  initial begin",
         f"    #({edge} {START_EDGE} + {INPUT_DELAY_NS} - $realtime) start = 1'b1;",
         f"    #({PERIOD_NS!r}) start = 1'b0;",
-        f"    #({edge} {TRIM_LATER[0]} + {INPUT_DELAY_NS} - $realtime) trim_in = 6'd{TRIM_LATER[1]};",
+        f"    #({edge} {TRIM_LATER[0]} + {INPUT_DELAY_NS} - $realtime) trim_in = {constants.TRIM_BITS}'d{TRIM_LATER[1]};",
         "    wait (done === 1'b1);",
         f"    repeat ({DONE_EXTRA_EDGES}) @(posedge clk);",
         f"    #({PERIOD_NS / 2!r});",

@@ -5,6 +5,8 @@
 import cmath
 import math
 
+from .constants import TRIM_CODES
+
 
 class MeasureError(ValueError):
     pass
@@ -65,7 +67,7 @@ def temp_code_celsius(code, steps_per_degree=128):
 # Trim search
 # ----------------------------------------------------------------------------
 
-def trim_search(reading, target, codes=range(64)):
+def trim_search(reading, target, codes=TRIM_CODES):
     """Code whose reading lies nearest the target, by bisection on a monotonic reading."""
     codes = list(codes)
     if not codes:

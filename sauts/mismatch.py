@@ -12,7 +12,7 @@ from pathlib import Path
 from . import constants, curvature, frontend, measure
 
 TEMPERATURES = (-40.0, 25.0, 125.0)
-PROBES = (16, 48)
+PROBES = (constants.TRIM_NOMINAL // 2, constants.TRIM_NOMINAL * 3 // 2)
 
 
 # chopped readings first, then the static ones of the curvature bench
@@ -34,7 +34,7 @@ def readings(header, netlist, folder, code, temperature, scale):
 # Trim search
 # ----------------------------------------------------------------------------
 
-def trim_by_line(reading, target, codes=range(64), probes=PROBES):
+def trim_by_line(reading, target, codes=constants.TRIM_CODES, probes=PROBES):
     """Code, reading and readings taken: measure.trim_search's code, from a line through two probes and a short walk."""
     codes = list(codes)
     if len(codes) < 2:
@@ -116,8 +116,8 @@ def sample_figures(text):
             raise measure.MeasureError(f"{name} = {matches[0]} is not a number") from None
         if not math.isfinite(found[name]):
             raise measure.MeasureError(f"{name} is {matches[0]}")
-    if found["trim_code"] != int(found["trim_code"]) or not 0 <= found["trim_code"] < 64:
-        raise measure.MeasureError(f"trim code {found['trim_code']} is not six bits")
+    if found["trim_code"] != int(found["trim_code"]) or found["trim_code"] not in constants.TRIM_CODES:
+        raise measure.MeasureError(f"trim code {found['trim_code']} is not {constants.TRIM_BITS} bits")
     found["trim_code"] = int(found["trim_code"])
     return found
 

@@ -4,10 +4,10 @@
 
 from pathlib import Path
 
-from . import frontend, spice, standalone
+from . import constants, frontend, spice, standalone
 
 TEMPERATURES = (-40.0, 0.0, 25.0, 75.0, 125.0)
-TRIM_CODE = 32
+TRIM_CODE = constants.TRIM_NOMINAL
 
 
 def fit(points):

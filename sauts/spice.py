@@ -7,11 +7,13 @@ import re
 import subprocess
 from pathlib import Path
 
+from .constants import TRIM_BITS
+
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 
 CONTROLS = ["ph1", "ph1d", "ph2", "ph2d", "strobe", "phh", "phl", "usel3", "usel2", "usel1", "usel0",
-            "run", "stp", "stn", "ffp", "ffn", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "test"]
+            "run", "stp", "stn", "ffp", "ffn"] + [f"trim{bit}" for bit in reversed(range(TRIM_BITS))] + ["test"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

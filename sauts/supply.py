@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import constants, frontend
 
-TRIM_CODE = 32
+TRIM_CODE = constants.TRIM_NOMINAL
 SUPPLIES = (3.0, 3.6)
 
 

@@ -16,7 +16,7 @@ CLK_DELAY_S = 0.1e-9
 RESET_S = 5e-6
 START_S = 62e-6
 SETTLE_S = 10e-6
-TRIM_CODE = 32
+TRIM_CODE = constants.TRIM_NOMINAL
 MAX_STEP_S = 2e-6
 # Wall-clock limit of one conversion, with five running side by side in CI
 CONVERSION_MINUTES = 80
@@ -146,7 +146,7 @@ def deck(header, netlist, logic, scale, logic_supply, trim_code=TRIM_CODE, clock
               f"{START_S + 2e-6:.9g} {vdd_logic} {START_S + 2.002e-6:.9g} 0)",
               "Xrd_rst rst_source rst_n 0 rppd w=0.5u l=1.5u",
               "Xrd_start start_source start 0 rppd w=0.5u l=1.5u"]
-    for bit in range(6):
+    for bit in range(constants.TRIM_BITS):
         level = (trim_code >> bit) & 1
         lines += [f"Vtrim{bit} trim{bit}_source 0 {{{level}*vdd_logic}}",
                   f"Xrd_trim{bit} trim{bit}_source trim_in{bit} 0 rppd w=0.5u l=1.5u"]
@@ -164,7 +164,7 @@ def deck(header, netlist, logic, scale, logic_supply, trim_code=TRIM_CODE, clock
     lines += bracket_source(bracket_times(first, last, scale["ticks"], scale["edge_ticks"]), strobes=strobes) + [""]
 
     temps = " ".join(f"temp{bit}" for bit in range(15, -1, -1))
-    trims = " ".join(f"trim_in{bit}" for bit in range(5, -1, -1))
+    trims = " ".join(f"trim_in{bit}" for bit in reversed(range(constants.TRIM_BITS)))
     lines += [f"Xmacro vdda 0 vddd 0 clk rst_n start {trims} test_in cal_p cal_n {temps} done bs sauts", ""]
     for pin in ["done", "bs"] + temps.split():
         lines.append(f"Cpin_{pin} {pin} 0 10f")

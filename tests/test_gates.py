@@ -84,7 +84,9 @@ def test_subcircuit_ports(netlist):
     header = re.search(rf"(?ms)^\.subckt {gates.SUBCIRCUIT} (.*?)\n(?!\+)", text)
     assert header[1].replace("\n+", "").split() == gates.ports()
     names = gates.ports()
-    assert names[:4] == ["clk", "rst_n", "start", "trim_in5"]
+    assert names[:4] == ["clk", "rst_n", "start", "trim_in6"]
+    widths = {name: msb - lsb + 1 for name, _, msb, lsb in gates.declarations() if msb is not None}
+    assert widths["trim_in"] == widths["trim"] == widths["trim_n"] == constants.TRIM_BITS
     assert names.index("usel_n3") + 3 == names.index("usel_n0")
     assert names[-3:] == ["temp0", "done", "bs"]
     assert set(re.findall(r"(?m)^aff\d+ \S+ (\S+)", text)) == {"clk"}

@@ -132,7 +132,7 @@ def test_trim_search_takes_the_nearer_neighbour():
 
 
 def test_trim_search_clamps_at_the_ends():
-    assert measure.trim_search(lambda code: 40.0 - 0.1 * code, 0.0)[0] == 63
+    assert measure.trim_search(lambda code: 40.0 - 0.1 * code, 0.0)[0] == 127
     assert measure.trim_search(lambda code: 40.0 - 0.1 * code, 99.0)[0] == 0
 
 

@@ -60,7 +60,7 @@ def test_rising_line_known_code_in_four_readings():
     assert code == 36
     assert value == pytest.approx(25.04, abs=1e-12)
     assert runs == len(calls) == 4
-    assert sorted(calls) == [16, 35, 36, 48]
+    assert sorted(calls) == [32, 35, 36, 96]
 
 
 def test_falling_line_known_code_in_four_readings():
@@ -77,11 +77,11 @@ def test_tie_goes_to_the_lower_code():
 
 
 @pytest.mark.parametrize("slope", [0.14, -0.14, 0.05, -0.3, 1.7])
-@pytest.mark.parametrize("bow", [0.0, 2e-3, -4e-3])
+@pytest.mark.parametrize("bow", [0.0, 2e-4, -3e-4])
 @pytest.mark.parametrize("target", [-3.0, 17.2, 25.0, 25.07, 41.0, 80.0])
 def test_same_code_as_the_bisection(slope, bow, target):
     def reading(code):
-        return 25.0 + slope * (code - 31.3) + bow * (code - 31.3) ** 2 * math.copysign(1, slope)
+        return 25.0 + slope * (code - 63.3) + bow * (code - 63.3) ** 2 * math.copysign(1, slope)
 
     expected = measure.trim_search(reading, target)
     code, value, runs = mismatch.trim_by_line(reading, target)
@@ -90,12 +90,12 @@ def test_same_code_as_the_bisection(slope, bow, target):
 
 
 def test_walk_to_the_ends_when_the_target_is_out_of_range():
-    assert mismatch.trim_by_line(lambda code: 20.0 + 0.1 * code, 40.0)[0] == 63
+    assert mismatch.trim_by_line(lambda code: 20.0 + 0.1 * code, 40.0)[0] == 127
     assert mismatch.trim_by_line(lambda code: 20.0 + 0.1 * code, 10.0)[0] == 0
     assert mismatch.trim_by_line(lambda code: 20.0 - 0.1 * code, 40.0)[0] == 0
 
 
-@pytest.mark.parametrize("reading", [lambda code: float("nan"), lambda code: math.inf if code == 48 else 25.0])
+@pytest.mark.parametrize("reading", [lambda code: float("nan"), lambda code: math.inf if code == 96 else 25.0])
 def test_unreadable_code_fails(reading):
     with pytest.raises(measure.MeasureError):
         mismatch.trim_by_line(reading, 25.0)
@@ -139,7 +139,7 @@ def test_figures_of_one_sample():
     LOG.replace("-0.0095", "failed"),
     LOG.replace("-0.0095", "nan"),
     LOG + "error_at_25_c = 0.0200\n",
-    LOG.replace("trim_code = 32", "trim_code = 64"),
+    LOG.replace("trim_code = 32", "trim_code = 128"),
     LOG.replace("trim_code = 32", "trim_code = 31.5"),
     "",
 ])

@@ -68,12 +68,12 @@ def test_device_count_rejects_an_unknown_cell():
 
 def test_states_visit_each_dem_index_in_both_phh():
     assert sorted(frontend.STATES) == [(phh, dem) for phh in (0, 1) for dem in range(4)]
-    level = frontend.controls(1, 2, 32)
+    level = frontend.controls(1, 2, 64)
     assert [level[f"usel{unit}"] for unit in range(4)] == [0, 0, 1, 0]
-    assert level["phl"] == 1 and level["trim5"] == 1 and level["trim0"] == 0
+    assert level["phl"] == 1 and level["trim6"] == 1 and level["trim5"] == 0 and level["trim0"] == 0
     level = frontend.controls(0, 2, 5)
     assert [level[f"usel{unit}"] for unit in range(4)] == [1, 1, 0, 1]
-    assert [level[f"trim{bit}"] for bit in range(6)] == [1, 0, 1, 0, 0, 0]
+    assert [level[f"trim{bit}"] for bit in range(7)] == [1, 0, 1, 0, 0, 0, 0]
 
 
 def series_units(text, start="r2t", end="vssa"):
@@ -95,15 +95,15 @@ def test_alpha_edit_counts_units():
     nodes = ["r2t"] + [f"r2n{index}" for index in range(1, 48)] + ["vssa"]
     text = "\n".join(f"XR2u{index} {nodes[index]} {nodes[index + 1]} vssa rppd w=2.6u l=270u" for index in range(48))
     assert series_units(text) == 48
-    for units in (47, 48, 49):
+    for units in alpha_study.UNITS:
         assert series_units(alpha_study.with_r2_units(units)(text)) == units
     shorter = "\n".join(line if not line.startswith("XR2u46 ") else "XR2u46 r2n46 vssa vssa rppd w=2.6u l=270u"
                          for line in text.split("\n")[:-1])
     assert series_units(shorter) == 47
-    for units in (47, 48, 49):
+    for units in alpha_study.UNITS:
         assert series_units(alpha_study.with_r2_units(units)(shorter)) == units
     with pytest.raises(spice.SimulationError):
-        alpha_study.with_r2_units(49)("XR1 a b vssa rppd")
+        alpha_study.with_r2_units(45)("XR1 a b vssa rppd")
     with pytest.raises(ValueError):
         alpha_study.with_r2_units(50)
 

@@ -10,16 +10,16 @@ module tb_sequencer;
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        start = 1'b0;
-  logic [5:0]  trim_in = 6'd32;
+  logic [TRIM_BITS-1:0] trim_in = TRIM_BITS'(TRIM_NOMINAL);
   logic        test_in = 1'b0;
   logic        bs_in = 1'b0;
 
   logic        ph1, ph1d, ph2, ph2d, strobe, phh, phl, run, stp, stn, ffp, ffn, test, done, bs;
   logic        ph1_n, ph1d_n, ph2_n, ph2d_n, strobe_n, phh_n, phl_n, run_n, stp_n, stn_n, ffp_n, ffn_n, test_n;
   logic [3:0]  usel_n;
-  logic [5:0]  trim_n;
+  logic [TRIM_BITS-1:0] trim_n;
   logic [3:0]  usel;
-  logic [5:0]  trim;
+  logic [TRIM_BITS-1:0] trim;
   logic [15:0] temp;
 
   int failures = 0;
@@ -39,11 +39,11 @@ module tb_sequencer;
   // Output groups
   // ==========================================================================
 
-  wire [22:0] shifted = {ph1, ph1d, ph2, ph2d, strobe, phh, phl, usel, run, stp, stn, ffp, ffn, trim, test};
+  wire [16+TRIM_BITS:0] shifted = {ph1, ph1d, ph2, ph2d, strobe, phh, phl, usel, run, stp, stn, ffp, ffn, trim, test};
   wire [17:0] pins    = {temp, done, bs};
-  wire [40:0] watched = {shifted, pins};
+  wire [34+TRIM_BITS:0] watched = {shifted, pins};
 
-  localparam logic [22:0] SHIFTED_RESET = {5'b00000, 1'b1, 1'b0, 4'b0001, 5'b00000, 6'd32, 1'b0};
+  localparam logic [16+TRIM_BITS:0] SHIFTED_RESET = {5'b00000, 1'b1, 1'b0, 4'b0001, 5'b00000, TRIM_BITS'(TRIM_NOMINAL), 1'b0};
 
   function automatic logic edge_tick(input int tick);
     return tick == PH1_RISE || tick == PH1_FALL || tick == PH1D_FALL || tick == PH2_RISE
@@ -72,7 +72,7 @@ module tb_sequencer;
   logic        taken = 1'b0;
   logic        was_running = 1'b0;
 
-  logic [40:0] watched_before;
+  logic [34+TRIM_BITS:0] watched_before;
   logic [1:0]  group1_before = 2'b00;
   logic [1:0]  group2_before = 2'b00;
   logic        strobe_before = 1'b0;
@@ -310,8 +310,8 @@ module tb_sequencer;
   localparam int RELEASES = 10;
   realtime release_offsets[RELEASES] = '{0.0, 0.001, 1.0, 10.0, 244.0, 488.281, 488.3, 732.0, 975.5, 976.561};
 
-  logic [5:0] trim_codes[3]  = '{6'd45, 6'd19, 6'd7};
-  int         start_ticks[3] = '{20, 40, 63};
+  logic [TRIM_BITS-1:0] trim_codes[3] = '{7'd109, 7'd19, 7'd71};
+  int                   start_ticks[3] = '{20, 40, 63};
 
   initial begin
     // Reset state

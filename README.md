@@ -204,12 +204,13 @@ of this round had more jobs beside them than those of the previous round
 ## 5. Drawn core
 
 `layout/dvbe_core.py` draws dvbe_core with the kit's SG13_dev PCells and
-straight wiring. Q3, Q1, Q2 and Q_CAL sit in one row between two dummy
-bipolars. The four unit sinks and their reference are split into 1 µm halves
-in the order ref 0 1 2 3 3 2 1 0 ref, so all five share one centroid. R1, R1/3
-and R2 are 51 rppd units of 2.6 µm by 270 µm in one row, with R1 at units 13,
-26 and 39, R1/3 at 27, R2 as a serpentine through the rest and a shorted dummy
-at each end. The core is 195 µm by 332 µm (64,781 µm²).
+straight wiring. Q3's four units, Q1, Q2 and Q_CAL sit in one row between two
+dummy bipolars, in the order Q3 Q3 Q1 Q2 Q3 Q3 Q_CAL. The four unit sinks and
+their reference are split into 1 µm halves in the order ref 0 1 2 3 3 2 1 0
+ref, so all five share one centroid. R1, R1/3 and R2 are 51 rppd units of
+2.6 µm by 270 µm in one row, with R1 at units 13, 26 and 39, R1/3 at 27, R2 as
+a serpentine through the rest and a shorted dummy at each end. R2's count is
+`R2_UNITS` in the script. The core is 195 µm by 332 µm (64,781 µm²).
 
 ![dvbe_core](doc/dvbe_core_layout.png)
 
