@@ -25,19 +25,11 @@ XN2   pb   gn   nb   vssa sg13_hv_nmos w=4u  l=16u ng=1 as=1.16p ad=1.16p ps=8.5
 
 * 1:8 pair. Self-heating is off in every bipolar of this cell, because the
 * card's self-heating stalls the solver at zero current. By the card's thermal
-* resistance, QA runs about 2 mK and QB under 1 mK above the die.
-* The card draws one area factor for each instance whatever its Nx, so the
-* pair is 2 and 8 instances: about half the spread of I_TRIM of a 1:1 pair.
-XQA1  na   na   vssa vssa npn13G2 Nx=1 selft=0
-XQA2  na   na   vssa vssa npn13G2 Nx=1 selft=0
-XQB1  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
-XQB2  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
-XQB3  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
-XQB4  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
-XQB5  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
-XQB6  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
-XQB7  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
-XQB8  nb   nb   ne   vssa npn13G2 Nx=2 selft=0
+* resistance, QA runs about 4 mK and QB under 1 mK above the die.
+* Unit instances here (two of Nx=1 and eight of Nx=2) stopped three of five
+* conversions on the solver at QA, so the pair stays one instance each.
+XQA   na   na   vssa vssa npn13G2 Nx=1 selft=0
+XQB   nb   nb   ne   vssa npn13G2 Nx=8 selft=0
 
 * R_B, four units of the core resistor size
 XRB1  ne   rb1  vssa rppd w=2.6u l=270u

@@ -912,6 +912,17 @@ trim at 25 °C. The same study at 47 units gave 0.025 °C and at 49 units
 0.202 °C (``python3 -m sauts.alpha_study 47``, ``48`` and ``49``, run on the
 48-unit netlist). R2 now has 47 units, and A and B were refitted.
 
+The seventh trim bit (4.11) moves the nominal code from 32 to 64, which adds
+32 segments of PTAT voltage to VBEtrim, about 12 mV at 25 °C. At code 64 the
+same study gave 0.141, 0.043, 0.059, 0.150, 0.241 and 0.332 °C at 44 to 49
+units (each value run alone with ``python3 -m sauts.alpha_study N`` on the
+47-unit netlist). The first runs of 44 and 45 units read exactly the 46-unit
+figure, because the study's netlist edit merged the top node of each removed
+unit into the next one's, so it shorted one unit whatever the count. The
+edit now ties every removed unit to the chain's ground end, and its test
+removes one to four units. R2 now has 45 units (α = 15), and A and B were
+refitted at code 64 (``python3 -m sauts.scale``).
+
 4.5 Offset over the design target
 ---------------------------------
 
@@ -995,15 +1006,7 @@ variance. The kit's bipolar card draws one area factor of
 about 10% σ for each instance, whatever its Nx, so each single instance
 spreads like one emitter. With QA as two instances of Nx=1 and QB as
 sixteen, the σ at code 32 fell from 10.4 to 9.4 codes in the same run, and
-with Q3 as four instances as well, to 8.9 codes. Q3 is in the drawn core and
-QA and QB sit in the conversion's bias, so that change needs the layout and
-the five conversions again, and it has not been made. The coarse strips make
-a wider range cheap in devices: a
-seventh bit is one more strip of 64 segments and one switch. It also needs
-a seventh TRIM pin through the logic and its shifter, and the nominal code
-then adds another 32 segments of PTAT voltage to VBE, which moves α's
-optimum by about one step of R2 (4.4) and the reading scale with it. That
-change has not been made. Open.
+with Q3 as four instances as well, to 8.9 codes. Both changes and a seventh trim bit are now built (4.11).
 
 The same runs found that the DC ratio taken as the mean of the per-state
 ratios keeps the square of chop_amp's unchopped offset once mismatch is on,
@@ -1064,12 +1067,14 @@ and the least margin of all nine loops is 50.7° (the vb0 loop at fast_hot).
 4.10 Coarse trim strips
 -----------------------
 
-The trim ladder's upper three bits switch rppd strips of 8, 16 and 32 fine
-segments, each shorted by an NMOS of 60 µm by 0.45 µm while its bit is 0.
+The trim ladder's upper bits switch rppd strips of 8, 16, 32 and (since
+4.11) 64 fine segments, each shorted by an NMOS of 60 µm by 0.45 µm while
+its bit is 0.
 Each strip is one piece of the fine segments' width, so it carries two
 contact heads in place of 2N. By the card a fine segment is 27 Ω of heads and
-99.5 Ω/µm of body, and the strips are 59.49, 119.26 and 238.79 µm long, which
-makes them equal to 8, 16 and 32 segments at 25 °C within 0.02%. At 125 °C a
+99.5 Ω/µm of body, and the strips are 59.49, 119.26, 238.79 and 477.86 µm
+long, which makes them equal to 8, 16, 32 and 64 segments at 25 °C within
+0.02%. At 125 °C a
 strip reads 0.4% above its count of segments, because it has the body's
 temperature coefficient, which is also that of the long R_B units that set
 I_TRIM, so the coarse part of the tap voltage tracks the PTAT reference better
@@ -1085,6 +1090,26 @@ from a DC run of the ladder alone with 0.5 µA forced into its top, which was
 not kept as a bench. The curvature bench at tt (``signoff sim`` on the
 working copy) gives 0.045 °C at code 32 with this ladder, against 0.031 °C
 before.
+
+4.11 Unit bipolars and a seventh trim bit
+-----------------------------------------
+
+The sensitivity run of 4.7 put most of the code spread on the area draw of
+Q3 and of QA and QB, and the kit draws it once for each instance. QA is now
+two instances of Nx=1 and QB eight of Nx=2, so the ratio stays 8 and the
+spread of ln(A_B/A_A) falls from 14% to 8%. Q3 is four instances of Nx=1,
+drawn two on each side of Q1 and Q2. Each unit keeps Q3's former 0.5 µA, so
+VBE is unchanged, and bias_ref gives the extra 1.5 µA (iq3) from a copy of
+three times I_TRIM's mirror straight into vbe, outside the ladder. The
+supply current rises by 1.5 µA.
+
+The range is widened by a seventh bit: a 64-segment rppd strip with its own
+60 µm shorting switch, a seventh TRIM pin through the logic and a seventh
+static shifter. The nominal code is 64, and the range covers 0 to 127 steps
+of about 0.1 °C. TRIM_BITS and TRIM_NOMINAL in the logic's package set the
+width and the reset code, and the Python benches read them from there. The
+nominal code adds 32 segments to VBEtrim, so α and the reading scale were
+refitted (4.4).
 
 5. Drawn core
 =============
@@ -1113,3 +1138,12 @@ the rest grows with temperature and current. The row of the core therefore
 allows 0 to 5%, where a lost or doubled unit sink moves the figure by tens of
 percent.
 
+5.3 The extraction merges Q3's units
+------------------------------------
+
+Magic joins parallel bipolars into one instance with the summed Nx, so the
+extracted core held Q3 as one npn13G2 of Nx=4, which the card would again
+give a single area factor in a mismatch run. ``make layout`` now passes the
+schematic to ``sauts/extracted.py``, which splits a merged bipolar back into
+the schematic's instances where their nodes and total Nx match. Q_CAL,
+drawn as one Nx=4 device, is left alone.

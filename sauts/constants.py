@@ -44,6 +44,7 @@ def read(path=PACKAGE):
 
 
 # TRIM's width and the nominal code, for the benches that set the ladder
-TRIM_BITS = read()["trim_bits"]
-TRIM_NOMINAL = read()["trim_nominal"]
+_package = read()
+TRIM_BITS = _package["trim_bits"]
+TRIM_NOMINAL = _package["trim_nominal"]
 TRIM_CODES = range(1 << TRIM_BITS)

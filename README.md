@@ -5,13 +5,13 @@ cores of a processor and reports the die temperature to thermal management,
 with a target of ±1.0 °C after a one-point trim at 25 °C over −40 to 125 °C and
 a 3.0 to 3.6 V analog supply.
 
-Three npn13G2 transistors give ΔVBE and VBE. A nested-chopper amplifier forces
-ΔVBE across R1, and a chopped amplifier forces a trimmed VBE across R2, so the
-two currents are ΔVBE/R1 and VBEtrim/R2. A second-order charge-balancing
-modulator on sg13_hv devices integrates one or the other by its bitstream, whose
-mean is
+Two npn13G2 transistors give ΔVBE, and a third, drawn as four units, gives
+VBE. A nested-chopper amplifier forces ΔVBE across R1, and a chopped
+amplifier forces a trimmed VBE across R2, so the two currents are ΔVBE/R1
+and VBEtrim/R2. A second-order charge-balancing modulator on sg13_hv devices
+integrates one or the other by its bitstream, whose mean is
 
-    μ = α·ΔVBE / (VBEtrim + α·ΔVBE),   α = R2/R1 = 47/3
+    μ = α·ΔVBE / (VBEtrim + α·ΔVBE),   α = R2/R1 = 45/3
 
 and a sinc² decimator in the 1.2 V domain turns 256 bits into TEMP in °C
 (T = A·μ + B). R1 and R2 are units of one rppd size, so their sheet resistance
@@ -95,12 +95,12 @@ trim codes from 22 to 58 and a σ of 11.2 codes, so every sample trims inside
 the 6-bit range at tt, but the range does not cover 3σ of mismatch together
 with the crossed corners (design notes 4.7).
 
-The reading scale in `rtl/sauts_pkg.sv` is A = 748.396 K and B = −278.818 °C,
-from a least-squares line through the DC ratio at tt, trim code 32, −40 to
-125 °C (`python3 -m sauts.scale` on the schematics of commit de6f9c9), whose
-residual is within ±0.03 °C. α is
-47/3 because `make alpha-study` left the least curvature there of 47/3, 48/3
-and 49/3 (`doc/results/alpha_study.txt`, schematics of commit de6f9c9).
+The reading scale in `rtl/sauts_pkg.sv` is A = 771.268 K and B = −276.886 °C,
+from a least-squares line through the DC ratio at tt, trim code 64, −40 to
+125 °C (`python3 -m sauts.scale` on the schematics of commit 31216b0), whose
+residual is within ±0.042 °C. α is 45/3 because `make alpha-study` left the
+least curvature there of 44/3, 45/3 and 46/3 (`doc/results/alpha_study.txt`,
+schematics of commit 31216b0, design notes 4.4).
 
 ## 3. Use
 
@@ -126,7 +126,7 @@ ota_gain), `make mismatch` runs the front-end mismatch study (about 65
 minutes on two threads), `make gates` writes the gate
 netlist to `build/logic/`, `make layout-plot` redraws the layout plot, `make
 signoff` runs the sign-off of the drawn core and then of the macro, and `make
-alpha-study` records the residual curvature at α = 47/3, 48/3 and 49/3 in
+alpha-study` records the residual curvature at α = 44/3, 45/3 and 46/3 in
 `doc/results/alpha_study.txt`. `python3 -m sauts.system --clocks N` with the
 SIGNOFF_ variables of a run folder stops a conversion after N counted clocks,
 for trials of solver options.
@@ -207,10 +207,10 @@ of this round had more jobs beside them than those of the previous round
 straight wiring. Q3's four units, Q1, Q2 and Q_CAL sit in one row between two
 dummy bipolars, in the order Q3 Q3 Q1 Q2 Q3 Q3 Q_CAL. The four unit sinks and
 their reference are split into 1 µm halves in the order ref 0 1 2 3 3 2 1 0
-ref, so all five share one centroid. R1, R1/3 and R2 are 51 rppd units of
-2.6 µm by 270 µm in one row, with R1 at units 13, 26 and 39, R1/3 at 27, R2 as
+ref, so all five share one centroid. R1, R1/3 and R2 are 49 rppd units of
+2.6 µm by 270 µm in one row, with R1 at units 12, 24 and 36, R1/3 at 25, R2 as
 a serpentine through the rest and a shorted dummy at each end. R2's count is
-`R2_UNITS` in the script. The core is 195 µm by 332 µm (64,781 µm²).
+`R2_UNITS` in the script. The core is 188 µm by 332 µm (62,394 µm²).
 
 ![dvbe_core](doc/dvbe_core_layout.png)
 
