@@ -648,6 +648,19 @@ remain a fault of the solver with the kit's bipolar card that any change of
 the netlist or the options can bring back. No whole conversion has failed
 the bitstream row.
 
+1.19 Unit instances in bias_ref stopped three conversions
+---------------------------------------------------------
+
+The five conversions of commit 31216b0 (4.11), run together with
+``signoff sim signoff/sauts.toml system --corner tt,slow_cold,fast_hot -j 5``
+on the working tree beside four to five other jobs, had bias_ref's QA as two
+instances of Nx=1 and QB as eight of Nx=2. tt and slow_cold ran whole, with
+bitstream errors of −1.8e-5 and −1.6e-5 in 70,043 and 67,677 accepted time
+points and 2717 and 2623 s of CPU. fast_hot, tt at −40 °C and tt at 125 °C
+stopped on "Timestep too small" at 2.693, 15.068 and 4.380 ms, each naming
+the first of QA's two instances. QA and QB are therefore single instances
+again, as in the five whole runs of 1.18, and the four units of Q3 stay.
+
 2. Operating point and start-up
 ===============================
 
@@ -1006,7 +1019,9 @@ variance. The kit's bipolar card draws one area factor of
 about 10% σ for each instance, whatever its Nx, so each single instance
 spreads like one emitter. With QA as two instances of Nx=1 and QB as
 sixteen, the σ at code 32 fell from 10.4 to 9.4 codes in the same run, and
-with Q3 as four instances as well, to 8.9 codes. Both changes and a seventh trim bit are now built (4.11).
+with Q3 as four instances as well, to 8.9 codes. Q3's four units and a
+seventh trim bit are now built, and the split of QA and QB was tried and
+taken back (4.11).
 
 The same runs found that the DC ratio taken as the mean of the per-state
 ratios keeps the square of chop_amp's unchopped offset once mismatch is on,
@@ -1095,13 +1110,15 @@ before.
 -----------------------------------------
 
 The sensitivity run of 4.7 put most of the code spread on the area draw of
-Q3 and of QA and QB, and the kit draws it once for each instance. QA is now
-two instances of Nx=1 and QB eight of Nx=2, so the ratio stays 8 and the
-spread of ln(A_B/A_A) falls from 14% to 8%. Q3 is four instances of Nx=1,
-drawn two on each side of Q1 and Q2. Each unit keeps Q3's former 0.5 µA, so
-VBE is unchanged, and bias_ref gives the extra 1.5 µA (iq3) from a copy of
-three times I_TRIM's mirror straight into vbe, outside the ladder. The
-supply current rises by 1.5 µA.
+Q3 and of QA and QB, and the kit draws it once for each instance. Q3 is now
+four instances of Nx=1, drawn two on each side of Q1 and Q2. Each unit
+keeps Q3's former 0.5 µA, so VBE is unchanged, and bias_ref gives the extra
+1.5 µA (iq3) from a copy of three times I_TRIM's mirror straight into vbe,
+outside the ladder. The supply current rises by 1.5 µA. QA as two instances
+of Nx=1 and QB as eight of Nx=2 would have kept the ratio of 8 and cut the
+spread of ln(A_B/A_A) from 14% to 8%, but three of five conversions then
+stopped on the solver at QA (1.19), so the pair stays as it was and the
+wider range has to cover its share.
 
 The range is widened by a seventh bit: a 64-segment rppd strip with its own
 60 µm shorting switch, a seventh TRIM pin through the logic and a seventh

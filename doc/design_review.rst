@@ -85,9 +85,9 @@ has not been run yet.
      - Nominal VBE and α did not match the kit, and α = 18 leaves about
        1.0 °C of curvature.
      - moderate
-     - α from unit counts. The study left the least curvature at 47/3, so
-       R2 has 47 units (α = 15.67).
-     - ``make alpha-study`` runs the curvature at α = 47/3, 48/3 and 49/3,
+     - α from unit counts. At the nominal trim code of 64 the study left
+       the least curvature at 45/3, so R2 has 45 units (α = 15).
+     - ``make alpha-study`` runs the curvature at α = 44/3, 45/3 and 46/3,
        recorded in ``doc/results/alpha_study.txt``.
    * - DR9
      - ϕ1d falling and ϕ2d rising on one CLK edge let level-shifter skew

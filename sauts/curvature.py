@@ -25,7 +25,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     scale = constants.read()
 
-    code, at_trim = measure.trim_search(
+    code, at_trim, _ = measure.trim_by_line(
         lambda candidate: reading(header, netlist, folder, candidate, TRIM_TEMPERATURE, scale), TRIM_TEMPERATURE)
     errors = []
     for temperature in TEMPERATURES:

@@ -5,7 +5,10 @@
 import cmath
 import math
 
-from .constants import TRIM_CODES
+from .constants import TRIM_CODES, TRIM_NOMINAL
+
+# codes that the line search reads first, a quarter of the range from each end
+TRIM_PROBES = (TRIM_NOMINAL // 2, TRIM_NOMINAL * 3 // 2)
 
 
 class MeasureError(ValueError):
@@ -104,6 +107,43 @@ def worst(values):
         if not math.isfinite(value):
             raise MeasureError(f"{value!r} is not a number")
     return max(values, key=abs)
+
+
+def trim_by_line(reading, target, codes=TRIM_CODES, probes=TRIM_PROBES):
+    """Code, reading and readings taken: trim_search's code, from a line through two probes and a short walk."""
+    codes = list(codes)
+    if len(codes) < 2:
+        raise MeasureError("the line search needs at least two trim codes")
+    if any(probe not in codes for probe in probes) or len(set(probes)) != 2:
+        raise MeasureError(f"probes {probes} are not two of the trim codes")
+    cache = {}
+
+    def at(index):
+        if index not in cache:
+            value = reading(codes[index])
+            if not math.isfinite(value):
+                raise MeasureError(f"the reading at code {codes[index]} is {value!r}")
+            cache[index] = value
+        return cache[index]
+
+    first, second = sorted(codes.index(probe) for probe in probes)
+    slope = (at(second) - at(first)) / (second - first)
+    if slope == 0:
+        raise MeasureError(f"the reading is {at(first)!r} at both probe codes")
+    falling = slope < 0
+    crossing = first + (target - at(first)) / slope
+    low = min(max(math.floor(crossing), 0), len(codes) - 2)
+
+    # walk until the pair brackets the target as the bisection leaves it
+    for _ in range(len(codes)):
+        if (at(low) > target) != falling and low > 0:
+            low -= 1
+        elif (at(low + 1) > target) == falling and low < len(codes) - 2:
+            low += 1
+        else:
+            break
+    best = min((low, low + 1), key=lambda index: (abs(at(index) - target), index))
+    return codes[best], at(best), len(cache)
 
 
 # ----------------------------------------------------------------------------

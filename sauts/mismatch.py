@@ -12,7 +12,6 @@ from pathlib import Path
 from . import constants, curvature, frontend, measure
 
 TEMPERATURES = (-40.0, 25.0, 125.0)
-PROBES = (constants.TRIM_NOMINAL // 2, constants.TRIM_NOMINAL * 3 // 2)
 
 
 # chopped readings first, then the static ones of the curvature bench
@@ -31,47 +30,6 @@ def readings(header, netlist, folder, code, temperature, scale):
 
 
 # ----------------------------------------------------------------------------
-# Trim search
-# ----------------------------------------------------------------------------
-
-def trim_by_line(reading, target, codes=constants.TRIM_CODES, probes=PROBES):
-    """Code, reading and readings taken: measure.trim_search's code, from a line through two probes and a short walk."""
-    codes = list(codes)
-    if len(codes) < 2:
-        raise measure.MeasureError("the line search needs at least two trim codes")
-    if any(probe not in codes for probe in probes) or len(set(probes)) != 2:
-        raise measure.MeasureError(f"probes {probes} are not two of the trim codes")
-    cache = {}
-
-    def at(index):
-        if index not in cache:
-            value = reading(codes[index])
-            if not math.isfinite(value):
-                raise measure.MeasureError(f"the reading at code {codes[index]} is {value!r}")
-            cache[index] = value
-        return cache[index]
-
-    first, second = sorted(codes.index(probe) for probe in probes)
-    slope = (at(second) - at(first)) / (second - first)
-    if slope == 0:
-        raise measure.MeasureError(f"the reading is {at(first)!r} at both probe codes")
-    falling = slope < 0
-    crossing = first + (target - at(first)) / slope
-    low = min(max(math.floor(crossing), 0), len(codes) - 2)
-
-    # walk until the pair brackets the target as the bisection leaves it
-    for _ in range(len(codes)):
-        if (at(low) > target) != falling and low > 0:
-            low -= 1
-        elif (at(low + 1) > target) == falling and low < len(codes) - 2:
-            low += 1
-        else:
-            break
-    best = min((low, low + 1), key=lambda index: (abs(at(index) - target), index))
-    return codes[best], at(best), len(cache)
-
-
-# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -86,7 +44,7 @@ def main():
             found[code, temperature] = readings(header, netlist, folder, code, temperature, scale)
         return found[code, temperature]
 
-    code, _, runs = trim_by_line(lambda candidate: reading(candidate)[0], curvature.TRIM_TEMPERATURE)
+    code, _, runs = measure.trim_by_line(lambda candidate: reading(candidate)[0], curvature.TRIM_TEMPERATURE)
     errors = []
     for temperature in TEMPERATURES:
         chopped, static = reading(code, temperature)

@@ -56,7 +56,7 @@ def test_wrong_states_fail(states):
 def test_rising_line_known_code_in_four_readings():
     # 20 + 0.14 k crosses 25 at k = 35.71, so code 36 reads 25.04
     reading, calls = counted(lambda code: 20.0 + 0.14 * code)
-    code, value, runs = mismatch.trim_by_line(reading, 25.0)
+    code, value, runs = measure.trim_by_line(reading, 25.0)
     assert code == 36
     assert value == pytest.approx(25.04, abs=1e-12)
     assert runs == len(calls) == 4
@@ -65,14 +65,14 @@ def test_rising_line_known_code_in_four_readings():
 
 def test_falling_line_known_code_in_four_readings():
     reading, calls = counted(lambda code: 30.0 - 0.14 * code)
-    code, value, runs = mismatch.trim_by_line(reading, 25.0)
+    code, value, runs = measure.trim_by_line(reading, 25.0)
     assert code == 36
     assert value == pytest.approx(24.96, abs=1e-12)
     assert runs == 4
 
 
 def test_tie_goes_to_the_lower_code():
-    code, value, _ = mismatch.trim_by_line(lambda code: float(code), 31.5)
+    code, value, _ = measure.trim_by_line(lambda code: float(code), 31.5)
     assert (code, value) == (31, 31.0)
 
 
@@ -84,32 +84,32 @@ def test_same_code_as_the_bisection(slope, bow, target):
         return 25.0 + slope * (code - 63.3) + bow * (code - 63.3) ** 2 * math.copysign(1, slope)
 
     expected = measure.trim_search(reading, target)
-    code, value, runs = mismatch.trim_by_line(reading, target)
+    code, value, runs = measure.trim_by_line(reading, target)
     assert (code, value) == expected
     assert runs <= 64
 
 
 def test_walk_to_the_ends_when_the_target_is_out_of_range():
-    assert mismatch.trim_by_line(lambda code: 20.0 + 0.1 * code, 40.0)[0] == 127
-    assert mismatch.trim_by_line(lambda code: 20.0 + 0.1 * code, 10.0)[0] == 0
-    assert mismatch.trim_by_line(lambda code: 20.0 - 0.1 * code, 40.0)[0] == 0
+    assert measure.trim_by_line(lambda code: 20.0 + 0.1 * code, 40.0)[0] == 127
+    assert measure.trim_by_line(lambda code: 20.0 + 0.1 * code, 10.0)[0] == 0
+    assert measure.trim_by_line(lambda code: 20.0 - 0.1 * code, 40.0)[0] == 0
 
 
 @pytest.mark.parametrize("reading", [lambda code: float("nan"), lambda code: math.inf if code == 96 else 25.0])
 def test_unreadable_code_fails(reading):
     with pytest.raises(measure.MeasureError):
-        mismatch.trim_by_line(reading, 25.0)
+        measure.trim_by_line(reading, 25.0)
 
 
 def test_flat_reading_fails():
     with pytest.raises(measure.MeasureError):
-        mismatch.trim_by_line(lambda code: 25.0, 25.0)
+        measure.trim_by_line(lambda code: 25.0, 25.0)
 
 
 @pytest.mark.parametrize("codes, probes", [([5], (5, 5)), (range(64), (16, 16)), (range(64), (16, 70))])
 def test_bad_codes_fail(codes, probes):
     with pytest.raises(measure.MeasureError):
-        mismatch.trim_by_line(lambda code: float(code), 25.0, codes, probes)
+        measure.trim_by_line(lambda code: float(code), 25.0, codes, probes)
 
 
 # ----------------------------------------------------------------------------
