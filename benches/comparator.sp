@@ -31,14 +31,16 @@ XL2       ib_ota2 ib_ota2 vdda vdda sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=
 * The step source sits on VCM, and 100 kOhm of rppd with the 200 fF of C3's
 * wire stands for integrator 2's output.
 
-Vstep     step vcm pwl(0 -1m 12u -1m 12.01u 1m 22u 1m 22.01u -1m 32u -1m 32.01u 1m)
+Vstep     step vcm pwl(0 1m 12u 1m 12.01u -1m 22u -1m 22.01u 1m 32u 1m 32.01u -1m 42u -1m 42.01u 1m)
 XRo2      step o2 0 rppd w=0.5u l=190u
 Co2       o2 0 200f
 
 * ----------------------------------------------------------------------------
 * Strobe from the logic, through a kit buffer's 1 kOhm and level_up
 * ----------------------------------------------------------------------------
-* Strobes rise at 8, 18, 28 and 38 us and last 3 us, as in the sequence.
+* Strobes rise every 10 us from 8 us and last 3 us, as in the sequence. The
+* latch powers up in either state, so the strobe at 8 us sets bs low before
+* the four measured ones, and each of those must then move bs.
 
 Vs        s_src  0 pulse(0 {vdd_logic} 8u 0.2n 0.2n 3u 10u)
 Vsb       sb_src 0 pulse({vdd_logic} 0 8u 0.2n 0.2n 3u 10u)
@@ -60,7 +62,7 @@ Cbs       bs_logic 0 5f
 * Measurements
 * ----------------------------------------------------------------------------
 * inp is VCM and inn is o2, so bs must be high after the first and third
-* strobes and low after the second and fourth, and each decision moves bs.
+* measured strobes and low after the second and fourth.
 * The delay runs from strobeb at half of VDDA to the next crossing of bs, so
 * a missed decision reads as a delay of a whole strobe period.
 * The step is held to 50 ns. With 0.5 us, gear damped the regeneration of a
@@ -68,21 +70,21 @@ Cbs       bs_logic 0 5f
 
 .control
 save v(strobeb) v(bs) v(vdda)
-tran 1n 42u 0 50n
+tran 1n 52u 0 50n
 meas tran supply find v(vdda) at=7u
 let half_v = supply / 2
-meas tran s1 when v(strobeb)=$&half_v fall=1
-meas tran s2 when v(strobeb)=$&half_v fall=2
-meas tran s3 when v(strobeb)=$&half_v fall=3
-meas tran s4 when v(strobeb)=$&half_v fall=4
+meas tran s1 when v(strobeb)=$&half_v fall=2
+meas tran s2 when v(strobeb)=$&half_v fall=3
+meas tran s3 when v(strobeb)=$&half_v fall=4
+meas tran s4 when v(strobeb)=$&half_v fall=5
 meas tran b1 when v(bs)=$&half_v cross=1 td=$&s1
 meas tran b2 when v(bs)=$&half_v cross=1 td=$&s2
 meas tran b3 when v(bs)=$&half_v cross=1 td=$&s3
 meas tran b4 when v(bs)=$&half_v cross=1 td=$&s4
-meas tran v1 find v(bs) at=10.5u
-meas tran v2 find v(bs) at=20.5u
-meas tran v3 find v(bs) at=30.5u
-meas tran v4 find v(bs) at=40.5u
+meas tran v1 find v(bs) at=20.5u
+meas tran v2 find v(bs) at=30.5u
+meas tran v3 find v(bs) at=40.5u
+meas tran v4 find v(bs) at=50.5u
 let d1 = b1 - s1
 let d2 = b2 - s2
 let d3 = b3 - s3

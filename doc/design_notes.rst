@@ -1128,6 +1128,31 @@ width and the reset code, and the Python benches read them from there. The
 nominal code adds 32 segments to VBEtrim, so α and the reading scale were
 refitted (4.4).
 
+The wider range costs the curvature bench's bisection a ninth DC run at
+25 °C. In a clean-clone run of ``.ci/run`` on commit 9497d2e, with three
+other jobs beside it on 8 cores, each DC run took about 2 minutes, and the
+bench reached its 30-minute limit at the seventh of its eight temperatures.
+The curvature bench now trims with the line search of the mismatch study
+(a line through codes 32 and 96 and a walk to the bracketing pair), which
+picks the bisection's code for a monotonic reading in 3 or 4 DC runs, so
+the bench takes 10 or 11 DC runs in place of 16.
+
+4.12 The comparator bench read a whole strobe period
+----------------------------------------------------
+
+In the clean-clone run of ``.ci/run`` on commit d0a3752 the comparator bench
+read 10001.5 ns at slow_cold with every decision right. The latch powered up
+with bs high, and the first strobe's decision kept it high, so the first
+crossing of bs came one strobe period later. The crossed-corner record had
+met the same power-up state at two ends that are not crossings and proposed
+a known first state. The bench now gives the comparator a strobe at +1 mV
+ahead of the four measured ones, so bs is low before the first of them and
+each measured decision must move it. ``signoff sim signoff/sauts.toml
+comparator`` on the working tree then gave 1.86, 2.00 and 1.99 ns at tt,
+slow_cold and fast_hot, with no wrong decision. The latch holds either
+state between strobes and every conversion starts with a decision, so the
+circuit is unchanged.
+
 5. Drawn core
 =============
 
