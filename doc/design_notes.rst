@@ -661,6 +661,16 @@ stopped on "Timestep too small" at 2.693, 15.068 and 4.380 ms, each naming
 the first of QA's two instances. QA and QB are therefore single instances
 again, as in the five whole runs of 1.18, and the four units of Q3 stay.
 
+The clean-clone run of ``.ci/run`` on commit d0a3752, with QA and QB single
+again, ran tt, slow_cold, fast_hot and tt at 125 °C whole, with bitstream
+errors of −2.3e-5, −6.5e-6, +4.8e-5 and +8.2e-5 in 67,686 to 72,314
+accepted time points and 2679 to 2839 s of CPU. tt at −40 °C stopped on
+"Timestep too small" at 15.630 ms, naming QA, about 1 ms before the end.
+The split of the pair therefore did not cause the stops alone. The two
+attempts on this netlist stopped within 0.6 ms of each other at −40 °C,
+and the stop is not yet mended, so reading_ends stays on the pending list
+with its −40 °C point unread.
+
 2. Operating point and start-up
 ===============================
 

@@ -57,9 +57,10 @@ has not been run yet.
        20 fixed-seed mismatch samples of the extracted core: σ/mean is
        0.029% against 0.035% (``signoff run signoff/core.toml`` in the
        clean-clone CI run of 9b2c23f). ``make mismatch`` trims 20 samples of the
-       front end at 25 °C: −0.51 to +0.66 °C at 125 °C at 3σ, with the
-       spread mostly on the I_CTAT side (front-end mismatch results). The
-       model's 3σ row is *planned*.
+       front end at 25 °C: −0.51 to +0.66 °C at 125 °C at 3σ with the 6-bit
+       trim, and −0.40 to +0.79 °C over 16 samples with the 7-bit trim, with
+       the spread mostly on the I_CTAT side (front-end mismatch results).
+       The model's 3σ row is *planned*.
    * - DR5
      - Budget shares not held by the rows, and their sum over ±1.0 °C at
        125 °C.

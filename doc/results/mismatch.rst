@@ -6,7 +6,9 @@ The front end was simulated on 20 fixed-seed mismatch samples at the typical
 corner. Each sample was trimmed at 25 °C on its own DC current ratio and read
 at −40, 25 and 125 °C. After the trim the error lies within −0.33 to +0.18 °C
 at −40 °C and within −0.51 to +0.66 °C at 125 °C (mean ± 3σ). No sample
-failed.
+failed. These figures are from the
+6-bit trim of commit 0baa68f. Section 4 gives the run of the 7-bit trim with
+Q3 as four units.
 
 1. Method
 =========
@@ -195,3 +197,60 @@ plus 3σ is still code 71. The static ratio at the trimmed code now reads
 −7.04 to +0.02 °C at 25 °C (σ 1.50 °C) against −15.53 to −0.07 °C, which
 shows the smaller raw offset of chop_amp. The spread of the codes is the
 same, so chop_amp's offset is not what sets it.
+
+4. Seven-bit trim
+=================
+
+The run below is ``make mismatch`` on commit 9497d2e (Q3 as four units, the
+seventh trim bit with the nominal code 64, R2 of 45 units), whose front end
+is that of d0a3752 and 6993d8a. The line search reads codes 32 and 96
+first. It ran on two ngspice threads beside the clean-clone CI run of
+d0a3752 at a lower priority, and samples 11 to 14 reached the bench's
+20-minute limit before their last DC run, so they are listed as failed. The
+summary below is printed by ``python3 -m sauts.mismatch summary`` and copied
+here unchanged.
+
+::
+
+                   chopped   chopped   chopped    static    static    static
+    Sample  Code     -40 C      25 C     125 C     -40 C      25 C     125 C
+         1    61   +0.2174   +0.0303   -0.1717   -1.5384   -2.4510   -3.5958
+         2    53   +0.1497   +0.0059   -0.0737   -0.2998   -0.4462   -0.5184
+         3    68   +0.0713   +0.0403   +0.2261   -0.0971   -0.1143   +0.1003
+         4    76   +0.0156   +0.0148   +0.2811   -0.6013   -0.5189   -0.1020
+         5    46   +0.0270   +0.0570   +0.3988   -1.6653   -1.5557   -0.9764
+         6    43   -0.0084   +0.0043   +0.3259   -0.1663   -0.1537   +0.1838
+         7    92   +0.1558   -0.0093   -0.1732   -0.2649   -0.4304   -0.5845
+         8    65   -0.0046   +0.0335   +0.3797   -0.6376   -0.5370   -0.0791
+         9    66   +0.0193   -0.0176   +0.1766   -1.2227   -1.6613   -1.9971
+        10    80   +0.0715   -0.0013   +0.0763   -9.3816  -13.6304  -19.3701
+        11  failed: trim_code is printed 0 times
+        12  failed: trim_code is printed 0 times
+        13  failed: trim_code is printed 0 times
+        14  failed: trim_code is printed 0 times
+        15    67   -0.0043   +0.0351   +0.4163   -0.0956   -0.0916   +0.2428
+        16    75   -0.0275   +0.0010   +0.3500   -1.5543   -1.8386   -1.8307
+        17    60   +0.0183   +0.0420   +0.3662   -1.0360   -1.4561   -1.7084
+        18    65   -0.0641   -0.0289   +0.3220   -5.1894   -7.2326   -9.6833
+        19    66   +0.0236   -0.0448   +0.0727   -1.0685   -1.5716   -2.0352
+        20    60   +0.0324   -0.0070   +0.1662   -0.1671   -0.1867   +0.0088
+
+            mean   +0.0433   +0.0097   +0.1962   -1.5616   -2.1173   -2.6216
+           sigma    0.0741    0.0282    0.1987    2.4248    3.5266    5.0860
+       mean - 3s   -0.1790   -0.0750   -0.3998   -8.8360  -12.6971  -17.8797
+       mean + 3s   +0.2656   +0.0944   +0.7922   +5.7127   +8.4626  +12.6366
+
+    samples = 20
+    failed = 4
+    error_peak_c = 0.4163
+    error_3sigma_peak_c = 0.7922
+
+The 16 samples that ran trim at codes 43 to 92 (mean 65.2, σ 12.2 codes),
+all inside the 128 codes of the 7-bit range, so every sample that ran trims
+at tt with at least 35 codes to spare. The σ is no smaller than the 11.2
+codes of the 6-bit runs in this draw of samples, which differs from the
+earlier ones because the netlist's devices changed. After the trim the
+error lies within −0.18 to +0.27 °C at −40 °C and −0.40 to +0.79 °C at
+125 °C (mean ± 3σ), with the largest single error +0.42 °C (sample 15,
+125 °C). The 3σ bound at 125 °C is over the stretch goal of ±0.5 °C at 3σ.
+

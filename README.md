@@ -41,43 +41,45 @@ the other blocks are schematics. The netlist column says which a figure
 comes from. No figure comes from the model, which is not built. Rows without
 a figure are on the pending list, `signoff/pending`, with their reasons.
 
-The figures of the conversion (bitstream, reading, reading_ends and
-supply_current) come from `signoff sim signoff/sauts.toml system` on copies
-of the working tree with the circuits and solver options of commit 8384376
-(design notes 1.18). The other figures come from `.ci/run` on a clean clone of
-commit 8384376, read from the run folders of its macro sign-off once every
-bench but the conversions had ended, while its conversions were still
-running. Its core sign-off had ended SIGNOFF PASS. The macro's verdict is
-not recorded here. An earlier clean-clone run of commit b83b4bb gave the same
-figures, except that its 1 ms start-up ramp at fast_hot stopped on the
-solver with the bench's earlier 0.5 µs step (design notes 2.8).
+Every figure below comes from one run of `.ci/run` on a clean clone of
+commit d0a3752 beside the checkout, with an empty HOME, which took 80.8
+minutes (444 minutes of user CPU) beside four jobs of lower priority. Its
+core sign-off ended SIGNOFF PASS. Its macro sign-off ended SIGNOFF FAIL on
+two rows besides the pending ones. The conversion at tt at −40 °C stopped
+on the solver (design notes 1.19), so reading_ends has no figure there and
+is on the pending list. comparator_delay read 10001.5 ns at slow_cold,
+where the comparator powered up with bs high and the bench counted a whole
+strobe period (design notes 4.12).
+Commit 6993d8a gives the bench a known first state, and `signoff sim
+signoff/sauts.toml comparator` on that working tree gave the figures in the
+comparator rows below. A clean-clone run of 6993d8a has not been made.
 
 | Row | Limit | Figure | Corners | Netlist |
 |---|---|---|---|---|
-| curvature | ±0.4 °C | 0.045 °C peak after the trim at 25 °C (code 32) | tt | extracted core, schematics elsewhere |
-| amp_offset | ±30 µV, 3σ | −1.27 to +1.47 µV (mean ± 3σ of 20 fixed-seed samples) | tt | extracted core, schematics elsewhere |
-| supply_sensitivity | 0.5 °C/V | 0.086 °C/V | tt | extracted core, schematics elsewhere |
+| curvature | ±0.4 °C | 0.081 °C peak after the trim at 25 °C (code 64) | tt | extracted core, schematics elsewhere |
+| amp_offset | ±30 µV, 3σ | −1.51 to +1.31 µV (mean ± 3σ of 20 fixed-seed samples) | tt | extracted core, schematics elsewhere |
+| supply_sensitivity | 0.5 °C/V | 0.113 °C/V | tt | extracted core, schematics elsewhere |
 | test_leakage | 0.05% | 0.024% | fast_hot | schematics |
 | stability | ≥ 45° | 50.7° least (the vb0 buffer at fast_hot) | tt, slow_cold, fast_hot | extracted core, schematics elsewhere |
 | startup | 100 µs | 0 µs for 1 µs and 1 ms ramps (bias_ref is up before VDDA reaches 95%) | tt, slow_cold, fast_hot | schematics |
-| bitstream | ±0.0005 | −0.000022 at tt, −0.000029 at slow_cold, −0.000014 at fast_hot (section 4) | tt, slow_cold, fast_hot | extracted core, schematics elsewhere |
-| reading | ±1.0 °C at 25 °C | −0.01 °C (TEMP 24.992 °C, trim code 32) | tt | extracted core, schematics elsewhere |
-| reading_ends | ±1.0 °C | −0.09 °C at −40 °C, −0.02 °C at 125 °C | tt | extracted core, schematics elsewhere |
-| supply_current | 80 µA | 45.7 µA | tt | extracted core, schematics elsewhere |
+| bitstream | ±0.0005 | −0.000023 at tt, −0.000007 at slow_cold, +0.000048 at fast_hot (section 4) | tt, slow_cold, fast_hot | extracted core, schematics elsewhere |
+| reading | ±1.0 °C at 25 °C | −0.05 °C (TEMP 24.953 °C, trim code 64) | tt | extracted core, schematics elsewhere |
+| reading_ends | ±1.0 °C | +0.14 °C at 125 °C; no figure at −40 °C, where the conversion stopped on the solver (pending) | tt | extracted core, schematics elsewhere |
+| supply_current | 80 µA | 47.2 µA | tt | extracted core, schematics elsewhere |
 | model_agreement, trim_error and the stretch rows | see the limits file | none yet | pending: the model is not built | none |
 | logic_reset | 0 | 0 unknown outputs, RTL and gate netlist | no corner | RTL and gate netlist |
 | logic_bench, setup_slack, hold_slack, route_violations | see the limits file | none yet | pending: the testbench is not yet around the model, and the flow script is not built | none |
 
-The project adds rows of its own, all met on schematics:
+The project adds rows of its own, on schematics:
 
 | Row | Limit | Figure |
 |---|---|---|
 | startup_macro, startup_macro_slow | 100 µs | 0 µs on the 1 µs and the 1 ms ramp of the whole analog part with VDDD absent, at tt, slow_cold and fast_hot |
-| qcal_reverse_vbe, qcal_reverse_vbe_slow | 1.6 V | 0.79 mV and 0.78 mV at worst |
+| qcal_reverse_vbe, qcal_reverse_vbe_slow | 1.6 V | 0.78 mV and 0.77 mV at worst |
 | test_switch_power_up, test_switch_power_up_slow | 0 | 0 on both ramps |
 | level_up_safe_state | 0.3 V | 0.32 µV at worst (fast_hot) |
-| comparator_delay | 5 ns | 2.05 ns at worst (slow_cold) |
-| comparator_decisions | 0 | 0 of four at ±1 mV |
+| comparator_delay | 5 ns | 2.00 ns at worst (slow_cold), from `signoff sim` on commit 6993d8a; the clean-clone run of d0a3752 read 10001.5 ns at slow_cold (design notes 4.12) |
+| comparator_decisions | 0 | 0 of four at ±1 mV, in both runs |
 | test_mode_temperature | ±0.5 °C | −0.25, −0.35 and −0.17 °C at tt, slow_cold and fast_hot |
 
 Two records outside CI hold the crossed corners and the mismatch. Each
@@ -85,15 +87,15 @@ block's shortest bench was run at five crossed corners
 (`doc/results/crossed_corners.rst`), on the circuits of commit e785604 and,
 for the benches that reach the changed trim ladder and loop capacitors,
 again on b83b4bb. Every row was met there, except that the 1 ms ramp of the
-whole analog part stops on the solver at ss_cold_high, and with the bench's
-earlier 0.5 µs step at two hot crossings as well. The 25 °C trim needs codes
-5 to 54 across the crossings.
+whole analog part stops on the solver at ss_cold_high. With the seventh trim
+bit, the curvature bench was run again at the crossings on commit d0a3752,
+and the codes that it found are in that record (section 3). The other
+benches have not been run at the crossings on the circuits of this round.
 `make mismatch` trims 20 fixed-seed mismatch samples of the front end at
-25 °C. On the front end of b83b4bb it read −0.32 to +0.18 °C at −40 °C and
-−0.52 to +0.56 °C at 125 °C (mean ± 3σ, `doc/results/mismatch.rst`), with
-trim codes from 22 to 58 and a σ of 11.2 codes, so every sample trims inside
-the 6-bit range at tt, but the range does not cover 3σ of mismatch together
-with the crossed corners (design notes 4.7).
+25 °C. On the front end of commit 9497d2e, 16 samples ran and 4 reached the
+bench's time limit beside the CI run. They trim at codes 43 to 92 of the
+128, with a σ of 12.2 codes, and read −0.18 to +0.27 °C at −40 °C and −0.40
+to +0.79 °C at 125 °C (mean ± 3σ, `doc/results/mismatch.rst`, section 4).
 
 The reading scale in `rtl/sauts_pkg.sv` is A = 771.268 K and B = −276.886 °C,
 from a least-squares line through the DC ratio at tt, trim code 64, −40 to
@@ -175,31 +177,26 @@ swings within a few mV. KLU was tried and stopped on a singular matrix at two of
 of the DC ratio, so it is not used. trap, though faster, rings in the static
 states of the DC ratio (design notes 1.5).
 
-The table below gives the five conversions with the circuits and options of
-commit 8384376 (extracted core, schematics elsewhere), each from `signoff sim`
-of the system bench on a copy of the working tree, with eight to ten jobs on
-8 cores. fast_hot ran with the same options given on the bench's command
-line, before gmin went into the bench (design notes 1.18). sauts_analog has
-573 kit devices.
+The table below gives the conversions of the clean-clone run of commit
+d0a3752 (extracted core, schematics elsewhere), with five to eight jobs of
+the sign-off and up to four of lower priority on 8 cores. sauts_analog has
+582 kit devices.
 
 | Run | Result | Accepted, rejected time points | CPU time |
 |---|---|---|---|
-| tt | TEMP 24.992 °C (−0.01 °C), bitstream mean against a DC ratio of 0.4059695: −0.000022, 45.7 µA, integrator 1 from 0.72 to 1.72 V, integrator 2 from 0.94 to 1.55 V | 70,245, 11,151 | 2921 s |
-| tt at −40 °C | TEMP −40.094 °C (−0.09 °C), bitstream −0.000081 from the DC ratio of 0.3190613, 36.2 µA, integrator 1 from 0.68 to 1.64 V | 70,026, 10,751 | 2790 s |
-| tt at 125 °C | TEMP 124.977 °C (−0.02 °C), bitstream +0.000026 from the DC ratio of 0.5395207, 60.1 µA, integrator 1 from 0.76 to 1.76 V | 70,053, 10,100 | 2752 s |
-| slow_cold | TEMP −40.914 °C (−0.91 °C, of which −0.89 °C is the DC ratio's own reading error at this corner), bitstream −0.000030 from the DC ratio of 0.3179195, 32.5 µA, integrator 1 from 0.75 to 1.59 V | 67,717, 10,254 | 2727 s |
-| fast_hot | TEMP 126.469 °C (+1.47 °C, of which +1.48 °C is the DC ratio's own reading error at this corner), bitstream −0.000014 from the DC ratio of 0.5415597, 67.3 µA, integrator 1 from 0.64 to 1.88 V | 72,302, 11,886 | 2833 s |
+| tt | TEMP 24.953 °C (−0.05 °C), bitstream mean against a DC ratio of 0.3913749: −0.000023, 47.2 µA, integrator 1 from 0.73 to 1.72 V, integrator 2 from 0.94 to 1.54 V | 70,097, 11,054 | 2813 s |
+| tt at −40 °C | stopped at 15.630 ms on "Timestep too small" at bias_ref's QA, no figure (design notes 1.19) | | |
+| tt at 125 °C | TEMP 125.141 °C (+0.14 °C), bitstream +0.000082 from the DC ratio of 0.5211758, 62.1 µA, integrator 1 from 0.72 to 1.81 V | 70,046, 10,140 | 2679 s |
+| slow_cold | TEMP −40.813 °C (−0.81 °C, of which −0.81 °C is the DC ratio's own reading error at this corner), bitstream −0.000007 from the DC ratio of 0.3060870, 33.6 µA, integrator 1 from 0.71 to 1.62 V | 67,686, 10,228 | 2720 s |
+| fast_hot | TEMP 126.641 °C (+1.64 °C, of which +1.60 °C is the DC ratio's own reading error at this corner), bitstream +0.000048 from the DC ratio of 0.5231477, 69.5 µA, integrator 1 from 0.69 to 1.89 V | 72,314, 11,881 | 2839 s |
 
-With the default gmin, the same circuits ran tt, tt at −40 °C, slow_cold
-and fast_hot whole with bitstream errors of −8.3e-5 to −1.5e-5, and tt at
-125 °C stopped at 8.255 ms on bias_ref's QA at a strobe rise (design notes
-1.18). Every conversion that ran meets the bitstream row with room: the
-largest error is 8.1e-5 against 5e-4. A conversion takes 45 to 49 minutes of
-CPU with eight to ten jobs on 8 cores, inside the 50 allowed but over the 40
-aimed at. The ten-clock trials of design notes 1.17 put the new trim ladder
-at about 28% less analysis time than the full tap tree, but the whole runs
-of this round had more jobs beside them than those of the previous round
-(51 to 55 minutes), so the two figures are not measured alike.
+Every conversion that ran meets the bitstream row with room: the largest
+error is 8.2e-5 against 5e-4. A conversion takes 45 to 47 minutes of CPU,
+inside the 50 allowed but over the 40 aimed at. The stop at −40 °C is the
+solver's fault with the kit's bipolar card that design notes 1.6 to 1.19
+follow, and it came back with this round's netlist. With QA and QB as unit
+instances, three of five conversions of commit 31216b0 had stopped on QA
+(design notes 1.19).
 
 ## 5. Drawn core
 
@@ -217,17 +214,17 @@ a serpentine through the rest and a shorted dummy at each end. R2's count is
 `make layout` writes the GDS and the simulation netlist of the extraction to
 `build/layout/`. Magic's netlist gives the bipolars the card's default
 self-heating, so the simulation netlist adds `selft=0` to each, as in the
-schematic (design notes 5.1). `signoff/core.toml` holds the core alone. The
-table below gives its rows from `signoff run signoff/core.toml` on the
-extracted core in the clean-clone CI run of 8384376, which ended SIGNOFF PASS
-with zero DRC errors, an LVS match and its planted fault caught. The core has
-not changed since 9b2c23f, and the figures are the same (4.1% at fast_hot and
-0.029% printed in that run).
+schematic (design notes 5.1), and splits the bipolars that Magic merges back
+into the schematic's instances (design notes 5.3). `signoff/core.toml` holds
+the core alone. The table below gives its rows from `signoff run
+signoff/core.toml` on the extracted core in the clean-clone run of d0a3752,
+which ended SIGNOFF PASS with zero DRC errors, an LVS match and its planted
+fault caught.
 
 | Row | Limit | Figure | Corners | Netlist |
 |---|---|---|---|---|
 | dvbe (ΔVBE of one unit against three, above kT/q·ln 3) | 0 to 5% | 2.4% at tt, 1.3% at slow_cold, 4.1% at fast_hot (design notes 5.2) | tt, slow_cold, fast_hot |
-| alpha_mismatch (σ/mean of R2/R1, 20 fixed-seed samples) | 0.035% | 0.029% | tt |
+| alpha_mismatch (σ/mean of R2/R1, 20 fixed-seed samples) | 0.035% | 0.030% | tt |
 
 ## 6. Planted faults
 
