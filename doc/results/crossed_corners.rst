@@ -32,6 +32,13 @@ switch's gate) and startup_macro_slow, were run again at all five
 crossings on that commit, and their rows in section 3 give those runs. The
 other rows are the runs on e785604 and 231d05b above.
 
+Commit d0a3752 then gave the trim a seventh bit (nominal code 64), made Q3
+four units with an extra 1.5 µA from bias_ref and set R2 to 45 units. Only
+the curvature bench, which finds the trim code, was run again at the five
+crossings on that commit, with ``signoff sim benches/crossed.toml curvature
+--corner CROSSING``, and its row in section 3 gives those runs. The other
+rows have not been run on the circuits of d0a3752.
+
 The table below defines the crossings and the hazard that each one aims at.
 
 .. list-table::
@@ -245,13 +252,13 @@ systematic residual alone and not the row's 3σ.
      - 0.073 °C/V, met
      - 0.105 °C/V, met
      - 0.074 °C/V, met
-   * - Residual curvature after the 25 °C trim (curvature, bench curvature, b83b4bb)
+   * - Residual curvature after the 25 °C trim (curvature, bench curvature, d0a3752, 7-bit trim)
      - ≤ 0.4 °C
-     - 0.065 °C, code 18, met
-     - 0.096 °C, code 41, met
-     - 0.103 °C, code 54, met
-     - 0.103 °C, code 54, met
-     - 0.116 °C, code 5, met
+     - 0.064 °C, code 50, met
+     - 0.218 °C, code 72, met
+     - 0.224 °C, code 85, met
+     - 0.224 °C, code 85, met
+     - 0.080 °C, code 37, met
    * - Longest decision (comparator_delay, bench comparator)
      - ≤ 5 ns
      - 1.58 ns, met
@@ -345,12 +352,16 @@ b83b4bb. With the 0.2 µs step of 8384376 only ss_cold_high stops (section
 The systematic residual of the offset bench is +0.85 to +1.19 µV at the
 crossings that ran, against −0.39 to +0.81 µV with the previous stage 1 of
 chop_amp, and well inside the design target of 10 µV. With the coarse trim
-strips the 25 °C trim needs codes 5 to 54 across the crossings, the same
-codes as with the full tap tree, and the residual curvature is 0.065 to
-0.116 °C, against 0.034 to 0.096 °C before. The strips follow the
+strips the 25 °C trim needed codes 5 to 54 across the crossings, the same
+codes as with the full tap tree, and the residual curvature was 0.065 to
+0.116 °C, against 0.034 to 0.096 °C before. With the seventh bit of
+d0a3752 the crossings need codes 37 to 85 against 64 at tt, which leaves 37
+codes below and 42 above for mismatch, and the residual curvature is 0.064
+to 0.224 °C. ff_rc_wcs and ff_rc_wcs_hot give the same figures, because the
+curvature bench sets its own temperatures. The strips follow the
 temperature coefficient of a long rppd strip and not that of a short
 segment (design notes 4.10), which moves the curvature by a few hundredths
-of a degree. At codes 5 and 54 the 6-bit range leaves 5 and 9 codes (about
+of a degree. At codes 5 and 54 the 6-bit range left 5 and 9 codes (about
 0.5 and 0.9 °C) for mismatch below and above the nominal spread (design
 notes 4.7).
 
@@ -594,6 +605,15 @@ in one command, two at a time beside other work:
 
     signoff sim benches/crossed.toml curvature stability level_shift startup_macro_slow \
         --corner ss_cold_high,ff_hot_low,ff_rc_wcs,ff_rc_wcs_hot,ss_rc_bcs -j 2 --out FOLDER
+
+The curvature runs on d0a3752 were made in one command, three at a time at
+a lower priority beside the clean-clone CI run of that commit. Their wall
+times were not recorded:
+
+::
+
+    signoff sim benches/crossed.toml curvature \
+        --corner ss_cold_high,ff_hot_low,ff_rc_wcs,ff_rc_wcs_hot,ss_rc_bcs -j 3 --out FOLDER
 
 The trials of section 4 were copies of the deck that ``signoff sim`` leaves
 in ``FOLDER/spec/BENCH/CROSSING``, rerun there with ``ngspice -b`` and
