@@ -108,9 +108,12 @@ has not been run yet.
      - moderate
      - Q_CAL is npn13G2 with Nx = 4. The tester forces three currents, and
        the evaluation removes a constant series resistance and takes the
-       card's n(T) and reverse Early factor (design notes 4.1).
-     - ``test_mode`` bench (SR2) with TEST high: −0.51 to −0.64 °C against
-       ±0.5 °C, pending on the switch's current-dependent resistance.
+       card's n(T) and reverse Early factor (design notes 4.1). The README,
+       section 1, states this procedure, and that a two-current ΔVBE or an
+       ideality of 1 is not a valid reading.
+     - ``test_mode_temperature`` row (``test_mode`` bench, SR2) with TEST
+       high: −0.25, −0.35 and −0.17 °C at tt, slow_cold and fast_hot in the
+       clean-clone run of d0a3752.
    * - DR11
      - Without VDDD, a level shifter may power up closed and put 3.3 V
        reverse across Q_CAL.
