@@ -113,7 +113,7 @@ has not been run yet.
        ideality of 1 is not a valid reading.
      - ``test_mode_temperature`` row (``test_mode`` bench, SR2) with TEST
        high: −0.25, −0.35 and −0.17 °C at tt, slow_cold and fast_hot in the
-       clean-clone run of d0a3752.
+       clean-clone run of d0a3752, on schematics.
    * - DR11
      - Without VDDD, a level shifter may power up closed and put 3.3 V
        reverse across Q_CAL.

@@ -42,14 +42,15 @@ test_mode_temperature row judges a reading taken this way:
 2. Fit V = a + b·ln I + R·I through the three points. R takes out the
    series resistance of the pins and the switch path, taken as constant over
    the three currents.
-3. Take the card's reverse-Early steepening (VER = 5.3 V, about 0.5% at
-   25 °C) out of b and solve b = n(T)·kT/q for T, with the card's ideality
+3. Take the card's reverse-Early steepening (VER = 5.3 V) out of b and
+   solve b = n(T)·kT/q for T, with the card's ideality
    n(T) = 1.018·(1 + 1.5e-4/K·(T − 300.15 K)).
 
 A ΔVBE taken from two currents through the switches keeps the switch path's
-IR drop. An ideality of 1 reads the absolute temperature 1.8% high, and
-leaving out the reverse-Early factor about 0.5% high at 25 °C. Neither
-evaluation is a valid reading of Q_CAL (design notes 4.1).
+IR drop. An ideality of 1 reads the absolute temperature 1.8% high (the
+card's nf is 1.018), and leaving out the reverse-Early factor about 0.5%
+high at 25 °C (the card's equations at a VBE of 0.7 V, no simulation).
+Neither evaluation is a valid reading of Q_CAL (design notes 4.1).
 `benches/test_mode.sp` is this procedure in ngspice.
 
 ## 2. Results
@@ -99,7 +100,7 @@ The project adds rows of its own, on schematics:
 | level_up_safe_state | 0.3 V | 0.32 µV at worst (fast_hot) |
 | comparator_delay | 5 ns | 2.00 ns at worst (slow_cold), from `signoff sim` on commit 6993d8a; the clean-clone run of d0a3752 read 10001.5 ns at slow_cold (design notes 4.12) |
 | comparator_decisions | 0 | 0 of four at ±1 mV, in both runs |
-| test_mode_temperature | ±0.5 °C | −0.25, −0.35 and −0.17 °C at tt, slow_cold and fast_hot, by the three-current fit with the card's n(T) and reverse-Early factor (section 1) |
+| test_mode_temperature | ±0.5 °C | −0.25, −0.35 and −0.17 °C at tt, slow_cold and fast_hot (clean-clone run of d0a3752, schematics), by the three-current fit with the card's n(T) and reverse-Early factor (section 1) |
 
 Two records outside CI hold the crossed corners and the mismatch. Each
 block's shortest bench was run at five crossed corners
